@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := iq loop step psrr dc startup bias function
 CORNER  ?= tt
 
-.PHONY: sim test pytest signoff pending tables handoff pass
+.PHONY: sim test pytest signoff pending tables handoff
 
 # regulator benches at one corner, figures printed
 sim:
@@ -34,9 +34,6 @@ pending:
 # generated views
 tables:
 	$(PYTHON) scripts/devtables.py
-
-pass:
-	cd spice && $(PYTHON) gen_pass.py
 
 # which device holds the gate across the load sweep
 handoff:

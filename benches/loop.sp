@@ -8,8 +8,8 @@
 * ============================================================================
 
 xbias  vin 0 en ibp ibn rdy schald_bias
-xcore  vin 0 vref fb vout vg ibp ibn rdy isns ibc schald_core
-xpass  vin vg vout isns ibc 0 schald_pass
+xcore  vin 0 vref fb vout vg ibp ibn rdy isns isns2 ibc schald_core
+xpass  vin vg vout isns isns2 ibc 0 schald_pass
 xdiv   vout fbd 0 schald_divider
 
 Vinj   fb   fbd  dc 0 ac 0

@@ -43,19 +43,10 @@ xm9d   P9   P9   VIN  VIN  sg13_hv_pmos w=10u  l=1u  ; diode
 xm9    VG   P9   VIN  VIN  sg13_hv_pmos w=50u  l=1u  ; 5 x, also brakes MP at the end of start-up
 
 * ============================================================================
-* Start-up hold, current limit, release sink
+* Start-up hold and release sink
 * ============================================================================
 
 xmrdy  VG   RDY  VIN  VIN  sg13_hv_pmos w=0.5u l=10u  ; holds MP off until the bias runs, weak so the operating point still converges
-
-* limit near 35 mA: the sensed current scaled by 1/175 in two mirrors of equal L
-xmla   LA   ISNS VSS  VSS  sg13_hv_nmos w=1u    l=2u   ; 1/10 of the sense diode
-xmlb   LA   LA   VIN  VIN  sg13_hv_pmos w=10u   l=1u   ; diode
-xmlc   LC   LA   VIN  VIN  sg13_hv_pmos w=0.57u l=1u   ; 1/17.5
-xmld   LC   LC   VSS  VSS  sg13_hv_nmos w=1u    l=2u   ; diode
-xmls   LIM  LC   VSS  VSS  sg13_hv_nmos w=1u    l=2u   ; copy, 100 nA at 35 mA
-xmlr   LIM  IBN  VIN  VIN  sg13_hv_pmos w=4u    l=4u   ; 100 nA reference
-xmlim  VG   LIM  VIN  VIN  sg13_hv_pmos w=10u   l=0.45u  ; pulls VG up when LIM falls
 
 * release: on when the diode-side branch exceeds 0.7 of the tail
 xmrp   REL  PL   VIN  VIN  sg13_hv_pmos w=8u   l=2u  ; 1 x branch

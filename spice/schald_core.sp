@@ -4,11 +4,13 @@
 
 .include schald_ota.sp
 .include schald_buffer.sp
+.include schald_limit.sp
 
-.subckt schald_core VIN VSS VREF FB VOUT VG IBP IBN RDY ISNS IBC
+.subckt schald_core VIN VSS VREF FB VOUT VG IBP IBN RDY ISNS ISNS2 IBC
 
 xota   VIN VSS VREF FB N1 N2 PL NF NCAS PCAS IBP IBN ISNS schald_ota
 xbuf   VIN VSS VOUT VG N1 PL NF NCAS PCAS IBP IBN ISNS RDY IBC schald_buffer
+xlim   VIN VSS VREF VG ISNS ISNS2 IBP IBN schald_limit
 
 * Cc from VOUT to the folding node N2
 xcc1   VOUT N2  cap_cmim w=82u l=82u  ; six plates, 60 pF in all
