@@ -4,16 +4,39 @@
 
 .subckt schald_limit VIN VSS VREF VG ISNS ISNS2 IBP IBN
 
-* plain sense path, unused until the second comparator is in
-xmsd   ISNS2 ISNS2 VSS  VSS  sg13_hv_nmos w=10u   l=2u    ; diode, as the common-gate path's
+* plain copy into rhigh
+xrb    ISNS2 VSS  VSS  rhigh        w=2u  l=34u
 
-* limit near 35 mA: the sensed current scaled by 1/175 in two mirrors of equal L
-xmla   LA   ISNS VSS  VSS  sg13_hv_nmos w=1u    l=2u   ; 1/10 of the sense diode
-xmlb   LA   LA   VIN  VIN  sg13_hv_pmos w=10u   l=1u   ; diode
-xmlc   LC   LA   VIN  VIN  sg13_hv_pmos w=0.57u l=1u   ; 1/17.5
-xmld   LC   LC   VSS  VSS  sg13_hv_nmos w=1u    l=2u   ; diode
-xmls   LIM  LC   VSS  VSS  sg13_hv_nmos w=1u    l=2u   ; copy, 100 nA at 35 mA
-xmlr   LIM  IBN  VIN  VIN  sg13_hv_pmos w=4u    l=4u   ; 100 nA reference
-xmlim  VG   LIM  VIN  VIN  sg13_hv_pmos w=10u   l=0.45u  ; pulls VG up when LIM falls
+* common-gate copy into rhigh
+xmca   CA   ISNS VSS  VSS  sg13_hv_nmos w=10u  l=2u
+xmda   CA   CA   VIN  VIN  sg13_hv_pmos w=20u  l=2u
+xmoa   SA   CA   VIN  VIN  sg13_hv_pmos w=20u  l=2u
+xra    SA   VSS  VSS  rhigh        w=2u  l=34u
+
+* comparator A
+xmta   TA   IBN  VIN  VIN  sg13_hv_pmos w=1u   l=4u
+xmra   RA   VREF TA   TA   sg13_hv_pmos w=4u   l=4u
+xmsa   EA   SA   TA   TA   sg13_hv_pmos w=4u   l=4u
+xmna   RA   RA   VSS  VSS  sg13_hv_nmos w=2u   l=4u
+xmea   EA   EA   VSS  VSS  sg13_hv_nmos w=2u   l=4u
+xmfa   FA   EA   VSS  VSS  sg13_hv_nmos w=2u   l=4u
+xmpa   FA   FA   VIN  VIN  sg13_hv_pmos w=2u   l=4u
+xmha   GA   FA   VIN  VIN  sg13_hv_pmos w=2u   l=4u
+xmla   GA   RA   VSS  VSS  sg13_hv_nmos w=2u   l=4u
+xmua   VG   GA   VIN  VIN  sg13_hv_pmos w=200u l=0.45u
+xcma   VG   GA   cap_cmim  w=20u l=20u
+
+* comparator B
+xmtb   TB   IBN  VIN  VIN  sg13_hv_pmos w=1u   l=4u
+xmrb   RB   VREF TB   TB   sg13_hv_pmos w=4u   l=4u
+xmsb   EB   ISNS2 TB   TB  sg13_hv_pmos w=4u   l=4u
+xmnb   RB   RB   VSS  VSS  sg13_hv_nmos w=2u   l=4u
+xmeb   EB   EB   VSS  VSS  sg13_hv_nmos w=2u   l=4u
+xmfb   FB   EB   VSS  VSS  sg13_hv_nmos w=2u   l=4u
+xmpb   FB   FB   VIN  VIN  sg13_hv_pmos w=2u   l=4u
+xmhb   GB   FB   VIN  VIN  sg13_hv_pmos w=2u   l=4u
+xmlb   GB   RB   VSS  VSS  sg13_hv_nmos w=2u   l=4u
+xmub   VG   GB   VIN  VIN  sg13_hv_pmos w=200u l=0.45u
+xcmb   VG   GB   cap_cmim  w=20u l=20u
 
 .ends schald_limit
