@@ -34,11 +34,11 @@ xprobe probe xdut.ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
 
 .options method=gear reltol=1e-4
-.save v(vout) v(vin) v(xdut.rdy) i(vforce) i(vprobe)
+.save v(vout) v(vin) v(xdut.rdy) v(xdut.vg) i(vforce) i(vprobe)
 
 .control
 tran 0.2u 1025u
-linearize v(vout) v(vin) v(xdut.rdy) i(vforce) i(vprobe)
+linearize v(vout) v(vin) v(xdut.rdy) v(xdut.vg) i(vforce) i(vprobe)
 let t = time
 
 * last 5 us of each hold, the settled current with the capacitor quiet
@@ -67,7 +67,8 @@ while k lt 30
   let tk = 300u + 25u*k
   let ik = 1e3*i(vforce)[floor(tk/0.2u)]
   let vk = v(vout)[floor(tk/0.2u)]
-  echo "step $&k: vout $&vk V, $&ik mA"
+  let gk = v(xdut.vg)[floor(tk/0.2u)]
+  echo "step $&k: vout $&vk V, $&ik mA, gate $&gk V"
   let k = k + 1
 end
 .endc

@@ -17,7 +17,7 @@ xmp    VOUT  VG   VIN  VIN  sg13_hv_pmos w=8000u l=0.45u ng=2000  ; 20 mA at VG 
 * ============================================================================
 
 xms    SENSE VG   VIN  VIN  sg13_hv_pmos w=4u    l=0.45u ng=1     ; one finger, drain held at VOUT below
-xms2   ISNS2 VG   VIN  VIN  sg13_hv_pmos w=4u    l=0.45u ng=1     ; plain copy into the limit's diode, valid while MP is saturated
+xms2   ISNS2 VG   VIN  VIN  sg13_hv_pmos w=4u    l=0.45u ng=1     ; plain copy into the limit's resistor, reads high while MP is in triode
 
 * ============================================================================
 * Common-gate stage holding SENSE at VOUT
