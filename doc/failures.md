@@ -75,3 +75,63 @@ mirror's error. Fix: threshold at 0.7 of the tail, and iq fell to 1.42 uA.
 At slow_cold and 1.4 V, VOUT leaves the 1% band above about 2.4 mA, the 1 to 20 mA step undershoots by
 485 mV and PSRR at 1.6 V is 25 dB. Cause: below the follower's floor only the second output's sink holds
 the gate, and that sink scales with the tail, which is capped at 1.5 uA. Not fixed; the rows are pending.
+
+## 10. Current limit from the beta multiplier
+
+The first limit compared 1/175 of the sensed current with 100 nA from IBN. At slow_cold and 1.4 V the
+staircase transient held VOUT at 0.73 V at 20 mA, because the limit sat below 20 mA there. Cause: the beta
+multiplier's current spreads 2.5 to 1 over the corners, and the plain sense path reads high at 1.4 V.
+Fix: each sensed current runs into its own rhigh resistor and is compared with VREF, so the limit is
+2000 VREF / R (45 to 53 mA at tt and 66 to 77 mA at fast_hot over 30 mismatch samples, `signoff sim
+limit`).
+
+## 11. Weak limit pull-up, then a limit cycle
+
+Two comparators through a PMOS diode onto a 40 um pull-up gave 70 to 97 mA at fast_hot, with the pull-up
+stuck at 0.89 mA against the follower's 40 times the sensed current. A 200 um pull-up driven straight from
+the comparator then swung the forced-output transient from 0 to 250 mA with a period near 3.5 us. Cause: the
+comparator output and VG are two integrators in one loop. Fix: a 0.6 pF Miller capacitor from VG to each
+pull-up gate.
+
+## 12. Forced-output DC sweep and an ideal short switch
+
+A DC sweep of the forced output flipped between 27.9 and 51 mA on alternate points at tt, and found no
+operating point at slow_cold. An ideal switch for the short stopped the time step at fast_hot. Fix: the
+limit bench powers up and steps the forced output in held steps, and the short is a 10 mOhm conductance
+that ramps in over 1 us.
+
+## 13. Class-AB gate drive, first cut
+
+The low catcher (NMOS on N1, gate 0.19 V above a 25 nA reference) fed MG on VG with a gain of 20, and a PMOS
+copy of the catcher current at 80 times took over the follower bias diode's current. In a staircase
+transient at slow_cold and 1.4 V (scratch deck, current limit removed), VOUT swung between 1.16 and 1.25 V
+at 10 and 20 mA and VG between 0.22 and 0.80 V. A gain of 10 or 5 into MG did not change it, while a copy
+of 8 times regulated to 20 mA (VOUT 1.191 V) and 16 times gave 1.194 V. At 30 times VOUT fell to 1.178 V at 20 mA. Cause:
+the takeover adds its own gain to the catcher path, about 400 at 80 times, so the local loop through Cc and
+the catcher was unstable. Fix: 12 times. Without the takeover VOUT fell to 1.177 V at 20 mA, which confirms
+that the follower bias must be turned off in region C.
+
+## 14. MG pulling the gate before RDY
+
+With the first cut, a VIN ramp at tt took VOUT to 1.75 V at 37 us. Cause: once the bias ran, N1 sat on the
+low clamp and MG sank 30 uA before RDY, which overpowered the weak start-up hold. Fix: an NMOS switch on
+RDY in MG's mirror, after which the peak was 1.16 V at tt and 1.27 V at slow_cold and 1.4 V.
+
+## 15. Class-AB first cut misses function_typical
+
+With the catchers, the new current limit and the MG switch, the function deck at tt read 1.2163 V at no load
+(16.3 mV) against 1.2067 V (6.7 mV) with the old gate drive, while slow_cold regulated at 20 mA (1.1805 V,
+19.5 mV). A no-load transient at tt showed VOUT reaching 1.2165 V by 0.5 ms and falling by 0.3 mV a ms, the
+divider's rate, with the release sink off. Cause: the end of start-up overshoots by about 16 mV, and the
+release sink needs about 14 mV at FB (28 mV at VOUT) before it conducts (entry 8). Removing MG or the
+takeover alone left it at 1.2177 V, removing the high catcher raised it to 1.235 V, and a high catcher push
+capped at 100 instead of 40 times the sensed current gave a 41 to 45 mV error at the function deck's loads.
+Not fixed. The class-AB gate drive is not in the regulator, because function_typical is met with the old
+gate drive and must stay met.
+
+## 16. Draining Cc's charge from N2
+
+A detector at about 0.3 V on N2 switched a sink onto N2 after start-up. VOUT went to 1.8 V at tt. Cause: any
+current drawn from N2 flows through the cascode from N1, so it pulls the gate down, which is positive
+feedback while VOUT is high. Matched sinks on N2 and F1, so that the pair's output saw common mode only,
+gave a 1.45 V overshoot and 1.26 V at 8 ms. Not fixed, and startup_time stays pending.
