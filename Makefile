@@ -38,3 +38,20 @@ tables:
 # which device holds the gate across the load sweep
 handoff:
 	$(PYTHON) scripts/handoff.py
+
+# ============================================================================
+# Long runs outside CI, results recorded in doc/crossings.md
+# ============================================================================
+
+.PHONY: crossings regionbc
+
+# shortest benches at ss 0 C 2.0 V, ff 70 C 1.4 V and passives against transistors
+crossings:
+	$(PYTHON) scripts/crossings.py
+
+# loop and steps across the region B to C change
+regionbc:
+	signoff sim signoff/schald.toml loopbc --corner slow_cold --at vdd=1.6,1.8 --out build/regionbc/loop_slow_cold
+	signoff sim signoff/schald.toml loopbc --corner tt --at vdd=1.4 --out build/regionbc/loop_tt
+	signoff sim signoff/schald.toml stepbc --corner slow_cold --out build/regionbc/step_slow_cold
+	signoff sim signoff/schald.toml stepbc --corner tt --out build/regionbc/step_tt
