@@ -24,7 +24,10 @@ pytest:
 signoff:
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  start=$$(date +%s); \
+	  signoff run $$config; status=$$?; \
+	  echo "== signoff run $$config: $$(( $$(date +%s) - start )) s"; \
+	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
 pending:

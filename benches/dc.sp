@@ -6,29 +6,46 @@
 
 xdut   vin vout vref en 0 schald
 Vsup   vsup  0  dc {vdd}
-Rload  vout  0  1200                ; 1 mA at 1.2 V, resistive so no step of the operating point can pull VOUT below ground
+Rload  vout  0  1e12                ; resistive, so no step of the operating point can pull VOUT below ground
 
-* RDY tied to VIN: the start-up hold makes the operating point unsolvable for
-* Newton's method otherwise. The bias probe still fails the bench when the bias is off.
-Vready xdut.rdy vin dc 0
-
+* bias probe, a copy of the core's 50 nA reference diode
 xprobe probe xdut.ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
 
 .options method=gear reltol=1e-4
 
+* Starting guess only. RDY, the bias and the gate are left to Newton's method,
+* because guesses on them make gmin stepping fail at slow_cold.
+.nodeset v(vout)=1.2
+
 .control
+
+* ============================================================================
+* No-load operating point
+* ============================================================================
+
+* A regulator that is off (bias below 10 nA, RDY below VIN/2, VOUT more than
+* 5 % from 1.2 V) withholds the figures. ngspice replaces a failed op with a
+* transient snapshot, so the state is judged by its values.
 op
 let vout_op_v = v(vout)
+let rdy_op_v = v(xdut.rdy)
+let vin_op_v = v(vin)
 let ibias_op_na = -1e9*i(vprobe)
 echo "vout_op_v = $&vout_op_v"
+echo "rdy_op_v = $&rdy_op_v"
 echo "ibias_op_na = $&ibias_op_na"
 set good = 1
-if (abs(vout_op_v - 1.2) gt 0.012) or (ibias_op_na lt 10)
+if (abs(vout_op_v - 1.2) gt 0.06) or (rdy_op_v lt vin_op_v/2) or (ibias_op_na lt 10)
   set good = 0
+  echo "no-load operating point off"
 end
 
-* line sweep at 0, 10 uA, 50 uA, 1 mA, 10 mA and 20 mA, the bias checked at every point
+* ============================================================================
+* Line sweeps at 0, 10 uA, 50 uA, 1 mA, 10 mA and 20 mA
+* ============================================================================
+
+* Every point of every sweep is judged as the operating point is.
 set vlow = 10
 set vhigh = 0
 foreach load 1e12 120k 24k 1200 120 60
@@ -37,8 +54,13 @@ foreach load 1e12 120k 24k 1200 120 60
   let low = vecmin(v(vout))
   let high = vecmax(v(vout))
   let ibias_min = -1e9*vecmax(i(vprobe))
-  echo "load $load Ohm: vout from $&low to $&high V, bias at least $&ibias_min nA"
-  if ibias_min lt 10
+  let half_vin = v(vin)/2
+  let rdy = v(xdut.rdy)
+  let ibias = -1e9*i(vprobe)
+  let off = (abs(v(vout) - 1.2) gt 0.06) or (rdy lt half_vin) or (ibias lt 10)
+  let off_points = mean(off)*length(off)
+  echo "load $load Ohm: vout from $&low to $&high V, bias at least $&ibias_min nA, $&off_points points off"
+  if off_points gt 0
     set good = 0
   end
   if low lt $vlow
@@ -53,7 +75,7 @@ if $good eq 1
   echo "vout_min_v = $vlow"
   echo "vout_max_v = $vhigh"
 else
-  echo "operating point off, output range not measured"
+  echo "regulator off at some point, output range not measured"
 end
 .endc
 

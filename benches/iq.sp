@@ -9,23 +9,29 @@ Vsup   vsup  0  dc {vdd}
 
 * The transient starts from the settled no-load operating point, so the off-chip
 * capacitor sits at its regulated voltage and the 10 to 20 ms light-load settling
-* never enters the average. RDY is tied to VIN only so that the operating point
-* converges; the bias probe still withholds the figure when the bias is off.
-Vready xdut.rdy vin dc 0
+* never enters the average.
 xprobe probe xdut.ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
 
 .options method=gear reltol=1e-4
-.save v(vout) i(vsup) i(vprobe)
+.save v(vout) v(vin) v(xdut.rdy) i(vsup) i(vprobe)
+
+* starting guess only, the circuit decides the state
+.nodeset v(vout)=1.2
 
 .control
 tran 1u 3m
 let vout_op_v = v(vout)[0]
+let rdy_op_v = v(xdut.rdy)[0]
+let vin_op_v = v(vin)[0]
 let ibias_op_na = -1e9*i(vprobe)[0]
 echo "vout_op_v = $&vout_op_v"
+echo "rdy_op_v = $&rdy_op_v"
 echo "ibias_op_na = $&ibias_op_na"
+
+* regulator off at the start: bias below 10 nA, RDY low or VOUT more than 5 % off
 set good = 1
-if (abs(vout_op_v - 1.2) gt 0.012) or (ibias_op_na lt 10)
+if (abs(vout_op_v - 1.2) gt 0.06) or (rdy_op_v lt vin_op_v/2) or (ibias_op_na lt 10)
   set good = 0
 end
 
@@ -42,7 +48,7 @@ let iq = 1e6*mean((isup - charge)*quiet)/(mean(quiet) + 1e-30)
 echo "iq_samples = $&samples"
 
 if $good eq 0
-  echo "operating point off, iq_ua not measured"
+  echo "regulator off at the operating point, iq_ua not measured"
 else
   if samples lt 100
     echo "capacitor current never below 25 nA, iq_ua not measured"

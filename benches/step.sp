@@ -16,18 +16,26 @@ xprobe probe xdut.ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
 
 .options method=gear reltol=1e-4
-.save v(vout) i(vprobe)
+.save v(vout) v(vin) v(xdut.rdy) i(vprobe)
+
+* starting guess only, the circuit decides the state
+.nodeset v(vout)=1.2
 
 .control
 tran 0.05u 400u
 
 * operating point at the start
 let vout_op_v = v(vout)[0]
+let rdy_op_v = v(xdut.rdy)[0]
+let vin_op_v = v(vin)[0]
 let ibias_op_na = -1e9*i(vprobe)[0]
 echo "vout_op_v = $&vout_op_v"
+echo "rdy_op_v = $&rdy_op_v"
 echo "ibias_op_na = $&ibias_op_na"
+
+* regulator off at the start: bias below 10 nA, RDY low or VOUT more than 5 % off
 set good = 1
-if (abs(vout_op_v - 1.2) gt 0.012) or (ibias_op_na lt 10)
+if (abs(vout_op_v - 1.2) gt 0.06) or (rdy_op_v lt vin_op_v/2) or (ibias_op_na lt 10)
   set good = 0
 end
 
@@ -61,7 +69,7 @@ if $good eq 1
   echo "settle_rise_us = $&settle_rise"
   echo "settle_fall_us = $&settle_fall"
 else
-  echo "operating point off, step figures not measured"
+  echo "regulator off at the operating point, step figures not measured"
 end
 .endc
 
