@@ -56,5 +56,5 @@ crossings:
 regionbc:
 	signoff sim signoff/schald.toml loopbc --corner slow_cold --at vdd=1.6,1.8 --out build/regionbc/loop_slow_cold
 	signoff sim signoff/schald.toml loopbc --corner tt --at vdd=1.4 --out build/regionbc/loop_tt
-	signoff sim signoff/schald.toml stepbc --corner slow_cold --out build/regionbc/step_slow_cold
-	signoff sim signoff/schald.toml stepbc --corner tt --out build/regionbc/step_tt
+	signoff sim signoff/schald.toml step --corner slow_cold --out build/regionbc/step_slow_cold
+	signoff sim signoff/schald.toml step --corner tt --out build/regionbc/step_tt

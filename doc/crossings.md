@@ -56,10 +56,10 @@ its figure, the result per corner and the run folder. Times are CPU time for one
 | startup_into_load | | slow_cold | 500 us (VOUT 0.970 V at the end of the window), missed | same | 15 s |
 | startup_into_load | | fast_hot | 39.8 us | same | 5 s |
 | offset_handoff | offset.pm_min_deg, at least 40 deg, 10 samples | tt | not measured: 1 sample at 45.9 deg, 3 samples at 0 deg, 6 samples with a load point that found no DC solution (44.6 deg without mismatch) | build/signoff/schald.sim.offset | 40 to 120 s a sample |
-| regionbc_undershoot_slow | stepbc.undershoot_mv, at most 80 mV | slow_cold, 1.6 and 1.8 V | 343 to 416 mV, missed | build/regionbc/step_slow_cold | 60 to 70 s |
-| regionbc_settling_slow | stepbc.settle_rise_us, at most 30 us | slow_cold, 1.6 and 1.8 V | 100 us (never back in the band at 20 mA), missed | same | same runs |
-| regionbc_undershoot_typical | stepbc.undershoot_mv, at most 80 mV | tt, 1.4 V | 59.8 to 67.8 mV | build/regionbc/step_tt | 25 s |
-| regionbc_settling_typical | stepbc.settle_rise_us, at most 30 us | tt, 1.4 V | 4.3 to 11.2 us | same | same runs |
+| regionbc_undershoot_slow | step.undershoot_mv, at most 80 mV | slow_cold, 1.6 and 1.8 V | 343 to 416 mV, missed | build/regionbc/step_slow_cold | 60 to 70 s |
+| regionbc_settling_slow | step.settle_rise_us, at most 30 us | slow_cold, 1.6 and 1.8 V | 100 us (never back in the band at 20 mA), missed | same | same runs |
+| regionbc_undershoot_typical | step.undershoot_mv, at most 80 mV | tt, 1.4 V | 59.8 to 67.8 mV | build/regionbc/step_tt | 25 s |
+| regionbc_settling_typical | step.settle_rise_us, at most 30 us | tt, 1.4 V | 4.3 to 11.2 us | same | same runs |
 
 Start-up into load drives EN from its own 10 kOhm source, rising in 1 us 20 us after the start, with VIN
 steady at the corner's supply and 60 Ohm on VOUT. At slow_cold the output never reaches the band, which is the
