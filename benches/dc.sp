@@ -45,9 +45,12 @@ end
 * Line sweeps at 0, 10 uA, 50 uA, 1 mA, 10 mA and 20 mA
 * ============================================================================
 
-* Every point of every sweep is judged as the operating point is.
+* Every point of every sweep is judged as the operating point is. With the
+* no-load point off the sweeps are skipped, because each failed point costs
+* minutes of gmin and source stepping and the figures are withheld anyway.
 set vlow = 10
 set vhigh = 0
+if $good eq 1
 foreach load 1e12 120k 24k 1200 120 60
   alter rload=$load
   dc vsup 1.4 2.0 0.05
@@ -69,6 +72,7 @@ foreach load 1e12 120k 24k 1200 120 60
   if high gt $vhigh
     set vhigh = "$&high"
   end
+end
 end
 
 if $good eq 1
