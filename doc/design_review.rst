@@ -116,14 +116,106 @@ stands.
      - degrades margin
      - M8's drain current is limited to 40 times the sensed current, so it cannot hold the gate below the
        hand-off; N1 rests high at no load
-     - hand-off sweep at tt; loop with 3 sigma offsets of both signs is not run yet (open)
+     - offset_handoff row, loop from 10 uA to 1 mA at tt with 10 mismatch samples (open)
    * - S2
      - 60 Ohm load, EN toggled at steady VIN: a 5 to 10 mA start-up limit with no end holds VOUT down
      - blocks the function at full load
-     - no start-up limit is built; the limit is about 35 mA at all times
-     - a start-up run into 60 Ohm is not built yet (open)
+     - no start-up limit is built; the limit is 2000 VREF / R, 38 to 75 mA over the corners, at all times
+     - startup_into_load row at every corner (open at slow_cold)
    * - S3
      - ss, 0 C, 1.6 V, 1 to 20 mA: the change from region B to C is covered by no loop or step run
      - blocks phase_margin
      - none yet
-     - loop and step at ss, 0 C, 1.6 and 1.8 V are not built yet (open)
+     - regionbc rows of the step bench; the loop across the change is `make regionbc` (open)
+
+4. Findings on the first circuit
+================================
+
+The first circuit was run through its own benches at tt and its netlists were read. The findings M1 to M6 are
+listed in the following table. The covering runs are the CI sign-off run named in the README (commit
+753657a, schematic) unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - tt, 1.4 V, 20 mA, mismatch: VOUT 1.14 to 1.15 V, one sample 0.92 V; slow_cold loses regulation above 2.4 mA
+     - blocks accuracy_low, undershoot, settling_rise, psrr_1k, function
+     - class-AB gate drive with a low catcher into MG and a high catcher push. A first cut regulates to 20 mA
+       at slow_cold in a scratch transient but misses function_typical at tt (doc/failures.md, entries 13 to
+       15), so it is not in the regulator
+     - open: function at slow_cold 153.8 mV, undershoot at slow_cold 184 mV
+   * - M2
+     - iq, loop, psrr and dc tie RDY to VIN with a source
+     - blocks every DC and AC figure
+     - no bench drives an inner node; the loop bench passes exact starting guesses from its own load sweep,
+       and the step, limit, short and start-up benches begin with a power-up transient
+     - every bench, run as built; the no-load operating point at slow_cold is still off in the dc and loop
+       benches (open)
+   * - M3
+     - loop at tt: false operating points at 133 and 178 uA (VOUT 1.486 V)
+     - blocks phase_margin
+     - every load point is judged on VOUT, RDY and bias, and each ac is checked against its own operating
+       point
+     - loop at tt, all 28 points on (44.5 degrees at ESR 0.01 in a `signoff sim` run)
+   * - M4
+     - README figures that the landed commit did not give
+     - misleads the user
+     - the README table is copied from the named run's table
+     - README against the CI run's table
+   * - M5
+     - one sample of 30 at tt held VOUT at 0.92 to 1.08 V at 20 mA; limit devices of 1 to 2 um2
+     - blocks accuracy_low, function
+     - limit from VREF across rhigh with 16 to 40 um2 matched devices, on both sense paths
+     - ilim_high and short rows at every corner; ilim_low at slow_cold open (gate drive, M1)
+   * - M6
+     - CI took 73 minutes
+     - blocks CI
+     - one instance for the pass array and its cascode, exact guesses in the loop bench, early stops in the
+       loop and dc benches once the no-load point is off
+     - the CI log's duration per configuration
+
+5. Findings of the second review
+================================
+
+The findings R15 to R18 are listed in the following table, with the same covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - slow_cold or tt, 1.4 V, 20 mA: region C needs a standing imbalance of the pair, 15 mV at VOUT with 3 uA
+       of follower bias left on
+     - blocks accuracy_low, function
+     - the low catcher's current takes over the follower bias diode's current (12 times). In the first cut
+       without it VOUT fell to 1.177 V at 20 mA, and with it 1.191 to 1.194 V (scratch transient)
+     - open with M1
+   * - R16
+     - the decks withheld figures beyond 1 %, so working but inaccurate samples were not measured
+     - blocks phase_margin, psrr_1k, accuracy rows
+     - figures are withheld only when the bias is below 10 nA, RDY is below VIN/2 or VOUT is more than 5 %
+       off
+     - dc, loop, psrr, iq and step benches; accuracy rows still unmeasured where the no-load point is off
+       (open)
+   * - R17
+     - a limit from the beta multiplier spreads 2.5 to 1 and falls to 24 to 28 mA at slow_cold
+     - blocks start-up into load and short
+     - limit 2000 VREF / R
+     - short rows at every corner, ilim_low and ilim_high with 30 samples
+   * - R18
+     - the tt budget allowed 13 mV against the 12 mV of function_typical
+     - blocks function_typical
+     - tt budget kept apart at 10 mV
+     - function_typical at tt

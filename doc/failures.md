@@ -135,3 +135,29 @@ A detector at about 0.3 V on N2 switched a sink onto N2 after start-up. VOUT wen
 current drawn from N2 flows through the cascode from N1, so it pulls the gate down, which is positive
 feedback while VOUT is high. Matched sinks on N2 and F1, so that the pair's output saw common mode only,
 gave a 1.45 V overshoot and 1.26 V at 8 ms. Not fixed, and startup_time stays pending.
+
+## 17. Operating points without the RDY tie
+
+With the source on RDY removed, `op` at slow_cold fell to ngspice's transient snapshot with the bias off,
+whether the deck gave no guess, guesses on the bias nets and RDY, the node values of a settled power-up
+transient for every net, `itl1=500` or a gshunt of 1e-14 to 1e-12. Newton's singular-matrix warnings name
+the internal nodes of the RO2 and divider rhigh segments. An `op` after `alter` also restarts from ngspice's
+own guess in ngspice 45, so a sweep of loads reuses nothing. Cause: not found. Fix so far: the loop bench
+sweeps the load in a DC sweep, where each point starts from the last, and passes that solution to each loop
+point as `.nodeset` values through `alterparam` and `reset`; at tt all 28 points converge at once. The
+transient benches start from a power-up instead, and the dc bench skips its sweeps once its no-load point
+is off. The no-load point at slow_cold is still not found in the dc and loop benches.
+
+## 18. An ac analysis on another operating point
+
+At tt, 1.8 V and ESR 0.1, the psrr deck's ac analysis re-solved its operating point and landed at 36.6 mA of
+pass current instead of the checked 10 mA, and the old deck printed 21.9 dB. `.options noopac` is ignored
+for a nonlinear circuit. Fix: the psrr and loop benches compare the pass current after each ac with the
+checked operating point and withhold the figure beyond 1%.
+
+## 19. Offset between the two outputs, loop sign at 10 mHz
+
+In the offset bench (loop from 10 uA to 1 mA at tt, 10 mismatch samples), 3 samples read 0 degrees because
+the reader sees a reversed loop sign at 10 mHz, still about -7700 at -180 degrees down to 10 uHz, and 6
+samples lose a load point to a failed operating point. Cause: not found (positive feedback at DC in those
+samples, or a pole pair below the sweep; no transient was run). Not fixed.
