@@ -17,7 +17,7 @@ Vprobe probe 0 dc 0.6
 .save v(vout) v(vin) v(xdut.rdy) i(vsup) i(vprobe)
 
 * starting guess only, the circuit decides the state
-.nodeset v(vout)=1.2
+.nodeset v(vout)=1.2 v(xdut.xcore.xlim.ga)={vdd} v(xdut.xcore.xlim.gb)={vdd}
 
 .control
 tran 1u 3m

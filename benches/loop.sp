@@ -48,13 +48,13 @@ Vprobe probe 0   dc 0.6
 .nodeset v(xbias.pgate)={g17} v(xbias.ngate)={g18} v(xbias.detect)={g19} v(xbias.idle)={g20}
 .nodeset v(xbias.notready)={g21} v(xpass.sense)={g22}
 .nodeset v(xcore.xbuf.d8)={g23} v(xcore.xbuf.p9)={g24} v(xcore.xbuf.sk)={g25} v(xcore.xbuf.pu)={g26}
-.nodeset v(xcore.xbuf.rel)={g27} v(xcore.xlim.la)={g28} v(xcore.xlim.lc)={g29} v(xcore.xlim.lim)={g30}
+.nodeset v(xcore.xbuf.rel)={g27} v(xcore.xlim.ga)={g28} v(xcore.xlim.gb)={g29} v(xcore.xlim.sa)={g30}
 .else
 .nodeset v(vout)=1.2
 .endif
 
 .control
-set guessnodes = ( vout vg rdy fb ibp ibn isns isns2 ibc xcore.n1 xcore.n2 xcore.pl xcore.nf xcore.ncas xcore.pcas xcore.xota.tail xcore.xota.pa xbias.pgate xbias.ngate xbias.detect xbias.idle xbias.notready xpass.sense xcore.xbuf.d8 xcore.xbuf.p9 xcore.xbuf.sk xcore.xbuf.pu xcore.xbuf.rel xcore.xlim.la xcore.xlim.lc xcore.xlim.lim )
+set guessnodes = ( vout vg rdy fb ibp ibn isns isns2 ibc xcore.n1 xcore.n2 xcore.pl xcore.nf xcore.ncas xcore.pcas xcore.xota.tail xcore.xota.pa xbias.pgate xbias.ngate xbias.detect xbias.idle xbias.notready xpass.sense xcore.xbuf.d8 xcore.xbuf.p9 xcore.xbuf.sk xcore.xbuf.pu xcore.xbuf.rel xcore.xlim.ga xcore.xlim.gb xcore.xlim.sa )
 
 * ============================================================================
 * Power-up at 3 uA, then the load sweep
