@@ -133,7 +133,7 @@ stands.
 
 The first circuit was run through its own benches at tt and its netlists were read. The findings M1 to M6 are
 listed in the following table. The covering runs are the CI sign-off run named in the README (commit
-753657a, schematic) unless the row says otherwise.
+af68da6, schematic) unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +163,7 @@ listed in the following table. The covering runs are the CI sign-off run named i
      - blocks phase_margin
      - every load point is judged on VOUT, RDY and bias, and each ac is checked against its own operating
        point
-     - loop at tt, all 28 points on (44.5 degrees at ESR 0.01 in a `signoff sim` run)
+     - loop at tt, all 28 points on (44.5 degrees at ESR 0.01 in a `signoff sim` run); not measured in CI (open)
    * - M4
      - README figures that the landed commit did not give
      - misleads the user
@@ -173,7 +173,7 @@ listed in the following table. The covering runs are the CI sign-off run named i
      - one sample of 30 at tt held VOUT at 0.92 to 1.08 V at 20 mA; limit devices of 1 to 2 um2
      - blocks accuracy_low, function
      - limit from VREF across rhigh with 16 to 40 um2 matched devices, on both sense paths
-     - ilim_high and short rows at every corner; ilim_low at slow_cold open (gate drive, M1)
+     - short rows at every corner; ilim rows at tt in CI, slow_cold open (gate drive, M1)
    * - M6
      - CI took 73 minutes
      - blocks CI

@@ -1,7 +1,7 @@
 # Schald
 
 Schald is a 1.2 V, 20 mA low-dropout regulator macro for the always-on domain of IHP SG13G2 chips. It runs
-from a 1.4 to 2.0 V rail, draws about 1.4 uA with no load and drives an off-chip 1 uF capacitor of 10 to
+from a 1.4 to 2.0 V rail, draws about 1.5 uA with no load and drives an off-chip 1 uF capacitor of 10 to
 100 mOhm ESR. A folded-cascode OTA with two outputs drives a PMOS pass array of 8 mm. At light load the
 OTA's second output holds the pass gate directly. Above a few microamperes a PMOS source follower, biased
 from a 1/2000 copy of the load current, takes the gate from the OTA's main output. Every device is sg13_hv,
@@ -32,69 +32,76 @@ The cells are listed in the table below.
 | Cell | File | Contents |
 |---|---|---|
 | schald_bias | spice/schald_bias.sp | Beta multiplier on rhigh (K = 4, 750 kOhm), start-up, EN, RDY, 50 nA outputs IBP and IBN |
-| schald_core | spice/schald_core.sp | schald_ota, schald_buffer and Cc |
+| schald_core | spice/schald_core.sp | schald_ota, schald_buffer, schald_limit and Cc |
 | schald_ota | spice/schald_ota.sp | PMOS pair, folded cascode, tail of 100 nA plus 1.4 times the sensed current up to 1.4 uA, N2 clamp |
-| schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 4.3 MOhm to VIN, follower M8 with its drain limit, start-up hold, current limit, release sink |
+| schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 4.3 MOhm to VIN, follower M8 with its drain limit, start-up hold, release sink |
+| schald_limit | spice/schald_limit.sp | Current limit of 2000 VREF / R, one comparator on each sense path, each with its own pull-up on VG |
 | schald_pass | spice/schald_pass.sp | One 8 mm instance, two 1/2000 sense copies and the common-gate stage |
 | schald_divider | spice/schald_divider.sp | 3 MOhm rhigh, 2 um wide, 20 equal units |
 
 ## 2. Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads, no layout), from
-`signoff sim` runs of the benches in benches/ on the circuit of commit ec90a0b (later commits change only
-comments and the iq bench, whose figure is from commit de83237). A figure in bold misses its limit.
+The table below is copied from the table of the CI sign-off run (`.ci/run` on a clean clone of commit
+af68da6, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every figure comes from the
+schematic (transistors with estimated wire loads, no layout). Worst is the worst value over the corners, ESR
+values, supplies and samples of the row, and a row that is not measured gives no figure. The run took 765 s
+for the configuration and ended SIGNOFF OPEN. The rows of the current limit ran their 30 samples at tt
+only; `signoff sim` runs at the other corners are recorded in signoff/pending. Every row that is
+not met stands in signoff/pending with its best figure and reason.
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| No-load ground current (iq) | at most 2.5 uA | 1.42 uA | not a row | not a row |
-| Phase margin, 10 uA to 20 mA, worst (loop) | at least 40 deg | 44.9 deg at 10 uA, region B | **not measured**: VOUT out of the 1% band above 2.4 mA | **not measured**: no operating point at 10 uA |
-| Undershoot, 1 to 20 mA (step) | at most 80 mV | 35.4 mV | **485 mV** | 44.5 mV |
-| Overshoot, 20 to 1 mA (step) | at most 80 mV | 22.1 mV | 6.7 mV | 26.3 mV |
-| Settling after the rise (step) | at most 30 us | 7.7 us | **100 us** | 8.6 us |
-| Settling after the fall (step) | at most 30 us | **36.9 us** | **72.4 us** | **41.7 us** |
-| PSRR at 1 kHz, 10 mA, 1.6 and 2.0 V (psrr) | at least 50 dB | 66.7 dB | **25.0 dB** at 1.6 V | 69.9 dB |
-| Start-up settling (startup) | at most 300 us | **432 us** | 110 us | 31.8 us |
-| Start-up peak (startup) | at most 1.26 V | 1.207 V | 1.186 V | 1.234 V |
-| Bias current after a 1 ms ramp (bias) | at least 10 nA | 50.1 nA | 33.9 nA | 85.5 nA |
-| Output error at 0, 1 and 20 mA (function) | at most 12 mV at tt, 36 mV | 5.8 mV | **1632 mV** (VOUT collapses at 20 mA) | **68.9 mV** (1.269 V at no load) |
-| Stretch: undershoot, 10 uA to 20 mA (step) | at most 150 mV | 62.8 mV | not run | not run |
-| Stretch: PSRR at 1 MHz, 10 mA (psrr) | at least 35 dB | 48.6 dB | **30.6 dB** | 36.0 dB |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| No-load ground current, bias and divider included | at most 2.5 | 1.5334 | uA | tt | 1.5334 | 1.5334 | met on the schematic |
+| Phase margin, worst load from 10 uA to 20 mA | at least 40 |  | deg |  |  |  | not measured |
+| Undershoot, load 1 mA to 20 mA in 1 us | at most 80 | 184.05 | mV | slow_cold esr=0.01 | 37.879 | 184.05 | missed on the schematic |
+| Overshoot, load 20 mA to 1 mA in 1 us | at most 80 | 26.153 | mV | fast_hot esr=0.01 | 5.9127 | 26.153 | met on the schematic |
+| Settling within 1 percent after the rising load step | at most 30 | 89.95 | us | slow_cold esr=0.01 | 5.75 | 89.95 | missed on the schematic |
+| Settling within 1 percent after the falling load step | at most 30 | 41.85 | us | fast_hot esr=0.1 | 35.7 | 41.85 | missed on the schematic |
+| PSRR at 1 kHz, 10 mA load, VIN 1.6 V and 2.0 V | at least 50 |  | dB |  |  |  | not measured |
+| Lowest output over line and load, mean less 3 sigma of mismatch | at least 1.164 |  | V |  |  |  | not measured |
+| Highest output over line and load, mean plus 3 sigma of mismatch | at most 1.236 |  | V |  |  |  | not measured |
+| Time until the output stays within 1 percent | at most 300 | 468.4 | us | tt vdd=1.8 | 113.2 | 468.4 | missed on the schematic |
+| Highest output during start-up | at most 1.26 | 1.2135 | V | slow_cold vdd=1.8 | 1.205 | 1.2135 | met on the schematic |
+| Bias output current after a 1 ms VIN ramp, the cell starting on its own | at least 10 | 33.894 | nA | slow_cold | 33.894 | 85.448 | met on the schematic |
+| Largest output error at 0, 1 and 20 mA after power-up, typical corner | at most 12 | 6.72 | mV | tt | 6.72 | 6.72 | met on the schematic |
+| Largest output error at 0, 1 and 20 mA after power-up | at most 36 | 153.84 | mV | slow_cold | 6.72 | 153.84 | missed on the schematic |
+| Model phase margin at 10 mA less the transistors', absolute | at most 6 |  | deg |  |  |  | not measured |
+| Undershoot, load 10 uA to 20 mA in 1 us | at most 150 | 556.09 | mV | slow_cold esr=0.01 iload_low=1e-05 | 66.534 | 556.09 | missed on the schematic (stretch) |
+| PSRR at 1 MHz, 10 mA load | at least 35 |  | dB |  |  |  | not measured (stretch) |
+| Lowest limited current, output forced from 0 to 1.16 V | at least 26 | 45.049 | mA | tt sample 24 | 45.049 | 51.087 | met on the schematic |
+| Highest limited current, output forced from 0 to 1.16 V | at most 100 | 52.881 | mA | tt sample 29 | 46.6 | 52.881 | met on the schematic |
+| Settled current into a 10 mOhm short | at least 26 | 38.331 | mA | slow_cold | 38.331 | 74.502 | met on the schematic |
+| Settled current into a 10 mOhm short | at most 100 | 74.502 | mA | fast_hot | 38.331 | 74.502 | met on the schematic |
+| Time from the end of a 100 us short until the output stays within 1 percent | at most 300 | 280.8 | us | slow_cold | 33 | 280.8 | met on the schematic |
+| EN rising at steady VIN into 60 Ohm, time until VOUT stays within 1.188 to 1.212 V | at most 300 |  | us |  |  |  | not measured |
+| Phase margin from 10 uA to 1 mA in every mismatch sample, offset between the OTA's two outputs | at least 40 |  | deg |  |  |  | not measured |
+| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.6 and 1.8 V, regions B and C | at most 80 | 48.104 | mV | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 6.6869 | 48.104 | met on the schematic |
+| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.4 V, regions B and C | at most 80 | 68.162 | mV | tt esr=0.1 iload_low=0.001 vdd=1.4 | 59.799 | 68.162 | met on the schematic |
+| Settling within 1 percent after the rising step, VIN 1.6 and 1.8 V | at most 30 | 15.75 | us | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 0 | 15.75 | met on the schematic |
+| Settling within 1 percent after the rising step, VIN 1.4 V | at most 30 | 11.1 | us | tt esr=0.1 iload_low=0.01 vdd=1.4 | 4.25 | 11.1 | met on the schematic |
 
-The whole sign-off run of commit fd1a3f9 (`signoff run` inside `.ci/run` on a clean clone, 73 minutes, SIGNOFF
-OPEN) gave the same figures, except function at tt, 7.7 mV. In that run the accuracy rows (30 mismatch
-samples at each corner) are not measured, because some samples found no operating point, and the stretch
-rows are not measured at slow_cold. Its table is left in build/signoff/schald/spec/table.md. Every row that is not
-met stands in signoff/pending with its best figure.
+The class-AB gate drive of the plan is not in this circuit. Its first cut regulated to 20 mA at slow_cold in a
+scratch transient, but it left 16.3 mV at no load at tt after start-up, which misses function_typical, so
+the gate drive is still the follower and second output alone (doc/failures.md, entries 13 to 15).
 
 ### 2.1 Hand-off
 
-The hand-off sweep (`make handoff`, an operating point at each load, schematic) gives the device that holds
-the pass gate. Region A is the second output alone with M8 off, region B is the follower M8, and region C is
-the follower at its floor (N1 below 0.15 V), where the second output's sink must hold the gate.
+The hand-off sweep (`make handoff`, one operating point a load, each starting from the last, schematic)
+gives the device that holds the pass gate. Region A is the second output alone with M8 off, region B is the
+follower M8, and region C is the follower at its floor (N1 below 0.15 V).
 
 The sweep at tt and 1.8 V is given in the following table. M8 is off at no load and holds the gate from
-10 uA up, its current rising from 37 nA to 3.2 uA.
+10 uA up.
 
-| Load | VG | N1 | I(M8) | Region |
-|---|---|---|---|---|
-| 0 | 1.513 V | 1.738 V | 0 | A |
-| 10 uA | 1.388 V | 1.042 V | 37 nA | B |
-| 100 uA | 1.299 V | 0.876 V | 276 nA | B |
-| 1 mA | 1.197 V | 0.707 V | 1.49 uA | B |
-| 20 mA | 0.938 V | 0.415 V | 3.20 uA | B |
+| Load | VOUT | VG | N1 | I(M8) | Region |
+|---|---|---|---|---|---|
+| 0 | 1.2095 V | 1.513 V | 1.738 V | 0 | A |
+| 10 uA | 1.2000 V | 1.388 V | 1.042 V | 37 nA | B |
+| 100 uA | 1.2000 V | 1.299 V | 0.876 V | 276 nA | B |
+| 1 mA | 1.1999 V | 1.197 V | 0.707 V | 1.49 uA | B |
+| 20 mA | 1.1992 V | 0.938 V | 0.415 V | 3.20 uA | B |
 
-The sweep at slow_cold and 1.4 V is given in the following table. ngspice found no operating point at no
-load, and above 3 mA VOUT is out of regulation, so region C does not yet hold the gate.
-
-| Load | VG | N1 | I(M8) | Region |
-|---|---|---|---|---|
-| 0 | no operating point | | | |
-| 10 uA | 0.876 V | 0.392 V | 64 nA | B |
-| 300 uA | 0.753 V | 0.188 V | 624 nA | B |
-| 1 mA | 0.699 V | 0.109 V | 1.25 uA | C |
-| 3 mA | 0.637 V | 0.043 V | 1.38 uA | C, VOUT 1.166 V |
-| 10 mA | | | | VOUT 1.074 V |
-| 20 mA | | | | VOUT 0.976 V |
+At slow_cold and 1.4 V the sweep finds the bias off at every load, so it gives no region there.
 
 ## 3. Use
 
@@ -105,21 +112,29 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
     make sim       # every regulator bench at tt, figures printed (CORNER=slow_cold for another corner)
     make test      # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 
-Other targets: `make tables` remakes the gm/ID tables in tables/, `make pass` remakes the pass array
-netlist, and `make handoff` prints the hand-off sweep.
+Other targets: `make tables` remakes the gm/ID tables in tables/, `make handoff` prints the hand-off sweep,
+and `make crossings` and `make regionbc` run the long cases outside CI, whose results stand in
+doc/crossings.md.
 
 ## 4. Verification
 
 The benches are plain ngspice decks in benches/ that share board.inc (the 1 uF capacitor with ESR and 1 nH,
-the 0.1 Ohm and 1 nH supply feed, and the 10 kOhm sources of VREF and EN). Loads are current sources with
-1 us edges in the transient benches and resistors in the DC and AC benches. The loop bench injects by
-Tian's method at FB, at 28 loads from 10 uA to 20 mA, and schald/loopgain.py turns its output into the
-phase margin. Every DC and AC bench prints its operating point's VOUT and bias current and withholds its
-figures when VOUT is more than 1% off or the bias is below 10 nA.
+the 0.1 Ohm and 1 nH supply feed, and the 10 kOhm sources of VREF and EN). No bench drives an inner node of
+the regulator. RDY, the start-up hold and every other inner net run as built.
 
-The DC and AC benches tie RDY to VIN. With the start-up hold in place, ngspice's operating point did not
-converge at any corner, so the tie is a simulator aid in those benches only. The transient benches (step,
-startup, function) run RDY as built.
+Every DC and AC bench prints its operating point's VOUT, RDY and bias current, and withholds its figures when
+the regulator is off: bias below 10 nA, RDY below VIN/2, or VOUT more than 5% from 1.2 V. ngspice replaces
+a failed operating point with a transient snapshot, so the state is judged by its values. Each ac analysis
+solves its own operating point, so the psrr and loop benches compare its pass current with the checked one
+and withhold the figure when they differ by more than 1%. The loop bench injects by Tian's method at FB at
+28 loads from 10 uA to 20 mA, each starting from the matching point of its own DC load sweep, and
+schald/loopgain.py turns its output into the phase margin. The step, limit, short, start-up and function
+benches begin with a power-up transient.
+
+The project's own rows stand beside the specification's in signoff/schald.toml: the current limit with the
+output forced from 0 to 1.16 V (30 mismatch samples at each corner), a 10 mOhm short at 1 mA and its
+recovery, start-up into 60 Ohm with EN rising at steady VIN, the loop from 10 uA to 1 mA at tt with 10
+mismatch samples, and the 1, 3 and 10 mA to 20 mA steps across the region B to C change.
 
 A planted fault, tests/faults/bias_kick_on_pgate.patch, wires the bias cell's start-up kick to the wrong
 gate line, and the bias bench must fail with it.
