@@ -16,7 +16,7 @@ Vprobe probe 0 dc 0.6
 
 * Starting guess only. RDY, the bias and the gate are left to Newton's method,
 * because guesses on them make gmin stepping fail at slow_cold.
-.nodeset v(vout)=1.2
+.nodeset v(vout)=1.2 v(xdut.xcore.ss)={vdd} v(xdut.xcore.sb)=0
 
 .control
 

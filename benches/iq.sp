@@ -1,28 +1,32 @@
 * Schald no-load ground current
 
-.param esr=0.05
+.param esr=0.05 ramp=1
 .include board.inc
-.include ../spice/schald.sp
+.include guess.inc
 
-xdut   vin vout vref en 0 schald
-Vsup   vsup  0  dc {vdd}
+* regulator built from its blocks, so that guess.inc names its nets
+xbias  vin 0 en ibp ibn rdy schald_bias
+xcore  vin 0 vref fb vout vg ibp ibn rdy isns isns2 ibc schald_core
+xpass  vin vg vout isns isns2 ibc 0 schald_pass
+xdiv   vout fb 0 schald_divider
+Vsup   vsup  0  dc {vdd} pwl(0 {vdd*(1-ramp)} 10u {vdd})  ; ramp=0 holds VIN for the measured transient
 
 * The transient starts from the settled no-load operating point, so the off-chip
 * capacitor sits at its regulated voltage and the 10 to 20 ms light-load settling
 * never enters the average.
-xprobe probe xdut.ibp 0 0 sg13_hv_nmos w=2u l=4u
+xprobe probe ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
 
 .options method=gear reltol=1e-4
-.save v(vout) v(vin) v(xdut.rdy) i(vsup) i(vprobe)
-
-* starting guess only, the circuit decides the state
-.nodeset v(vout)=1.2 v(xdut.xcore.xlim.ga)={vdd} v(xdut.xcore.xlim.gb)={vdd}
 
 .control
+* The circuit powers up from a 10 us VIN ramp; its end is Newton's guess.
+tran 1u 2m
+alterparam ramp = 0
+source $ROOT/benches/guess.ctl
 tran 1u 3m
 let vout_op_v = v(vout)[0]
-let rdy_op_v = v(xdut.rdy)[0]
+let rdy_op_v = v(rdy)[0]
 let vin_op_v = v(vin)[0]
 let ibias_op_na = -1e9*i(vprobe)[0]
 echo "vout_op_v = $&vout_op_v"

@@ -1,6 +1,6 @@
 * Schald loop gain at FB by Tian's two injections
 
-.param esr=0.05 logload=-5.5 guess=0
+.param esr=0.05 logload=-5.5
 .include board.inc
 
 * ============================================================================
@@ -15,7 +15,7 @@ xdiv   vout fbd 0 schald_divider
 Vinj   fb   fbd  dc 0 ac 0
 Iinj   0    fbd  dc 0 ac 0
 
-Vsup   vsup 0    dc {vdd}
+Vsup   vsup 0    dc {vdd} pwl(0 0 10u {vdd})
 
 * resistive load of 10^logload A at 1.2 V, swept through Vlog
 Vlog   loadexp 0 dc {logload}
@@ -31,30 +31,12 @@ Vprobe probe 0   dc 0.6
 * Starting guesses
 * ============================================================================
 
-* Newton's method from ngspice's own start fails at most loads here, and its
-* transient fallback returns false points (VOUT 1.4 V, bias off). Every op is
-* therefore started from a neighbouring solution, given as .nodeset through
-* parameters that alterparam and reset update. Before the first solution
-* exists only VOUT is set. The list names the buffer's inner nets, because
-* without them Newton's method still falls back to gmin stepping.
-.param g0=0 g1=0 g2=0 g3=0 g4=0 g5=0 g6=0 g7=0 g8=0 g9=0 g10=0 g11=0 g12=0
-+ g13=0 g14=0 g15=0 g16=0 g17=0 g18=0 g19=0 g20=0 g21=0 g22=0 g23=0 g24=0
-+ g25=0 g26=0 g27=0 g28=0 g29=0 g30=0
+.include guess.inc
 .if (guess == 1)
-.nodeset v(vout)={g0} v(vg)={g1} v(rdy)={g2} v(fb)={g3} v(fbd)={g3} v(ibp)={g4} v(ibn)={g5}
-.nodeset v(isns)={g6} v(isns2)={g7} v(ibc)={g8}
-.nodeset v(xcore.n1)={g9} v(xcore.n2)={g10} v(xcore.pl)={g11} v(xcore.nf)={g12}
-.nodeset v(xcore.ncas)={g13} v(xcore.pcas)={g14} v(xcore.xota.tail)={g15} v(xcore.xota.pa)={g16}
-.nodeset v(xbias.pgate)={g17} v(xbias.ngate)={g18} v(xbias.detect)={g19} v(xbias.idle)={g20}
-.nodeset v(xbias.notready)={g21} v(xpass.sense)={g22}
-.nodeset v(xcore.xbuf.d8)={g23} v(xcore.xbuf.p9)={g24} v(xcore.xbuf.sk)={g25} v(xcore.xbuf.pu)={g26}
-.nodeset v(xcore.xbuf.rel)={g27} v(xcore.xlim.ga)={g28} v(xcore.xlim.gb)={g29} v(xcore.xlim.sa)={g30}
-.else
-.nodeset v(vout)=1.2
+.nodeset v(fbd)={g3}
 .endif
 
 .control
-set guessnodes = ( vout vg rdy fb ibp ibn isns isns2 ibc xcore.n1 xcore.n2 xcore.pl xcore.nf xcore.ncas xcore.pcas xcore.xota.tail xcore.xota.pa xbias.pgate xbias.ngate xbias.detect xbias.idle xbias.notready xpass.sense xcore.xbuf.d8 xcore.xbuf.p9 xcore.xbuf.sk xcore.xbuf.pu xcore.xbuf.rel xcore.xlim.ga xcore.xlim.gb xcore.xlim.sa )
 
 * ============================================================================
 * Power-up at 3 uA, then the load sweep
@@ -64,16 +46,8 @@ set guessnodes = ( vout vg rdy fb ibp ibn isns isns2 ibc xcore.n1 xcore.n2 xcore
 * first guess. The sweep then follows the load up, each point starting from
 * the last, and keeps every point's solution in the const plot. It starts
 * half a decade below the first point, so that a poor start has settled.
-tran 1u 2m uic
-let last = length(time) - 1
-let k = 0
-foreach node $guessnodes
-  let value = v($node)[last]
-  alterparam g$&k = $&value
-  let k = k + 1
-end
-alterparam guess = 1
-reset
+tran 1u 2m
+source $ROOT/benches/guess.ctl
 
 * A power-up that did not reach regulation fails the bench at once, because
 * every later op would start from it and fall back to ngspice's slow

@@ -28,6 +28,7 @@ Vprobe probe 0 dc 0.6
 * starting guesses only, RDY and every other net run as built
 .nodeset v(rdy)={vdd} v(en)={vdd} v(vout)=1.2 v(fb)=0.6 v(fbd)=0.6 v(vg)={vdd-0.5}
 .nodeset v(ibp)=0.56 v(ibn)={vdd-0.7} v(xbias.pgate)={vdd-0.66} v(xbias.ngate)=0.47
+.nodeset v(xcore.ss)={vdd} v(xcore.sb)=0
 
 .options method=gear reltol=1e-4
 

@@ -125,7 +125,7 @@ def run(corner, folder):
     as .nodeset lines.
     """
     shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
-    guess = ".nodeset v(vout)=1.2"
+    guess = ".nodeset v(vout)=1.2 v(xdut.xcore.ss)={vdd} v(xdut.xcore.sb)=0"
     points = []
     for load in LOADS:
         point = run_point(corner, load, guess, folder)

@@ -5,11 +5,13 @@
 .include schald_ota.sp
 .include schald_buffer.sp
 .include schald_limit.sp
+.include schald_softstart.sp
 
 .subckt schald_core VIN VSS VREF FB VOUT VG IBP IBN RDY ISNS ISNS2 IBC
 
-xota   VIN VSS VREF FB N1 N2 PL NF NCAS PCAS IBP IBN ISNS schald_ota
+xota   VIN VSS VREF FB N1 N2 PL NF NCAS PCAS IBP IBN ISNS SS SB schald_ota
 xbuf   VIN VSS VOUT VG N1 PL NF NCAS PCAS IBP IBN ISNS RDY IBC schald_buffer
+xss    VIN VSS IBN RDY SS SB schald_softstart
 xlim   VIN VSS VREF VG ISNS ISNS2 IBP IBN schald_limit
 
 * Cc from VOUT to the folding node N2

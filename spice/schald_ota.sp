@@ -2,7 +2,7 @@
 * schald_ota.sp    Folded-cascode OTA with capped adaptive tail
 * ----------------------------------------------------------------------------
 
-.subckt schald_ota VIN VSS INP INN N1 N2 PL NF NCAS PCAS IBP IBN ISNS
+.subckt schald_ota VIN VSS INP INN N1 N2 PL NF NCAS PCAS IBP IBN ISNS SS SB
 
 * ============================================================================
 * Bias references
@@ -25,6 +25,7 @@ xmcp2  PCAS PCAS VIN  VIN  sg13_hv_pmos w=0.5u l=8u  ; narrow diode, 0.25 V over
 
 xmsa   PA   ISNS CAP  VSS  sg13_hv_nmos w=14u  l=2u  ; 1.4 x the sensed current
 xmcap  CAP  IBP  VSS  VSS  sg13_hv_nmos w=56u  l=4u  ; 28 units, limits the copy to 1.4 uA
+xmsb   PA   SB   CAP  VSS  sg13_hv_nmos w=2u   l=1u  ; start-up boost, takes the tail to its cap while SB is high
 xmpa   PA   PA   VIN  VIN  sg13_hv_pmos w=40u  l=2u  ; wide, weak inversion up to the cap
 
 * tail
@@ -43,6 +44,7 @@ xmfd   NF   NF   VSS  VSS  sg13_hv_nmos w=4u   l=2u  ; folding reference diode
 * pair in its own NWell, FB on the diode side
 xm1    F1   INN  TAIL TAIL sg13_hv_pmos w=200u l=1u ng=10  ; 200 um2 a side for matching, weak inversion for headroom
 xm2    N2   INP  TAIL TAIL sg13_hv_pmos w=200u l=1u ng=10  ; matched to xm1
+xm2s   N2   SS   TAIL TAIL sg13_hv_pmos w=400u l=1u ng=20  ; soft start: the lower of SS and VREF sets FB; twice xm1, so the pass stays off at equal gates when the ramp starts
 
 * folding sinks, each carries the whole tail
 xmf1   F1   NF   VSS  VSS  sg13_hv_nmos w=16u  l=2u  ; 4 x replica
