@@ -21,7 +21,7 @@ Vprobe probe 0 dc 0.6
 
 .control
 * The circuit powers up from a 10 us VIN ramp; its end is Newton's guess.
-tran 1u 2m
+tran 1u 5m
 alterparam ramp = 0
 source $ROOT/benches/guess.ctl
 tran 1u 3m

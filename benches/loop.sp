@@ -46,7 +46,7 @@ Vprobe probe 0   dc 0.6
 * first guess. The sweep then follows the load up, each point starting from
 * the last, and keeps every point's solution in the const plot. It starts
 * half a decade below the first point, so that a poor start has settled.
-tran 1u 2m
+tran 1u 5m
 source $ROOT/benches/guess.ctl
 
 * A power-up that did not reach regulation fails the bench at once, because

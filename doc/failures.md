@@ -161,3 +161,59 @@ In the offset bench (loop from 10 uA to 1 mA at tt, 10 mismatch samples), 3 samp
 the reader sees a reversed loop sign at 10 mHz, still about -7700 at -180 degrees down to 10 uHz, and 6
 samples lose a load point to a failed operating point. Cause: not found (positive feedback at DC in those
 samples, or a pole pair below the sweep; no transient was run). Not fixed.
+
+## 20. Soft start, first cuts
+
+The plan brakes the start-up ramp at FB near VREF and removes the rest with the release sink. With the
+class-AB gate drive the ramp braked at 1.08 V at tt, and Cc's charge on N2 held the main path off until
+0.25 ms, after which VOUT overshot to 1.2165 V and stayed (entry 15). A third input transistor on the OTA's
+reference side, its gate on a ramp SS, makes the loop follow SS instead of slewing. Three cuts failed in
+scratch transients at tt and 1.8 V (class-AB drive, no load):
+
+- SS from 25 nA into 5 pF alone: VOUT jumped to 0.33 V when RDY released the gate, then stalled at 0.36 V
+  while SS rose, and stalled again at 1.13 V. Cause: below VOUT 0.8 V the common-gate sense has no
+  headroom, so the adaptive tail sat at 0.1 uA and the pair could not carry Cc's current for the ramp.
+- a start-up tail boost switched off by an inverter on SS near VIN / 2: VOUT ended at 1.2247 V. Cause: the
+  boost fell within about 2 us, the folding sinks followed later than the pair, and N1 and VG dropped.
+- the boost fading through a PMOS on SS: VOUT ended at 1.2156 V, the pass still carrying about 100 uA
+  for 150 us after the ramp, because the fading tail weakened the second output while the follower, which
+  only sinks, could not hold VG up.
+
+Fix (spice/schald_softstart.sp): the boost flag trips as SS passes one NMOS threshold (VOUT about 0.9 V),
+where the sensed charging current already holds the tail at its cap, and SS rises at 75 nA / 12 pF below
+that and at 25 nA / 12 pF above it. The reference-side transistor is twice xm1, so at equal gates the pass
+stays off when the ramp starts. `signoff sim` of the start-up bench then gave 196.2 us at tt, 251.2 us at
+slow_cold and 140 us at fast_hot, with peaks of 1.2104, 1.2075 and 1.2170 V (schematic).
+
+## 21. Class-AB gate drive with the soft start
+
+With the soft start, the class-AB first cut met function at every corner in `signoff sim` (tt 9.66 mV,
+slow_cold 22.1 mV, fast_hot 23.4 mV), startup_time at every corner, and undershoot at slow_cold (55.4 mV
+against 184 mV). It missed short_recovery at slow_cold, 357.3 us against 280.8 us with the old gate drive and
+a limit of 300 us: after the short, VOUT rose at the limit to 1.126 V, Cc's charge took N2 to 0.58 V, and
+the main path stayed off for about 200 us while the 0.1 uA tail drained it. Attempts:
+
+- a PMOS from SS to ground with its gate on FB, to restart the ramp after a short: no change, because
+  during the short the OTA is saturated and the ramp cannot act before VOUT has jumped.
+- an NMOS from SS to FB with its gate on VREF: too weak at slow_cold to empty the 12 pF within the 100 us
+  short; no change.
+- a tail boost from the high catcher into the adaptive tail (10 x): short_recovery 184.3 us, but the
+  start-up ended latched at 1.26 V at tt and function read 66.4 mV. Cause: the boost also raises the
+  folding replica and so the second output's sink, and the catcher, the boost and N1 hold each other on.
+- a wider N2 clamp (200, 600 and 2000 um against 20 um): short_recovery 316.6, 295.1 and 274.7 us, but at
+  fast_hot the clamp's leakage at N2's resting 0.2 V lifted VOUT at no load, and function read 36.7 and
+  69.9 mV for the two widest.
+
+Not fixed. The class-AB gate drive stays off the regulator; the soft start alone is in it.
+
+## 22. Operating points with the soft start
+
+With SS, SB and the soft-start switch nodes added, `op` from a guess on VOUT alone failed at tt, and
+ngspice's fallback returned a 10 us transient snapshot (VOUT 0.67 V, SS 0.02 V). A 4 ms transient fallback
+(`optran`) gave 1.2097 V at tt but not a DC solution, so the iq bench found no quiet stretch, and it
+stopped with timestep too small at fast_hot. Fix: the iq, psrr and loop benches build the regulator from
+its blocks, power it up from a 10 us VIN ramp, copy the end point of that transient into `.nodeset`
+guesses (benches/guess.inc and guess.ctl), reset and solve. A 2 ms power-up was too short for the loop
+bench at tt (op off); 5 ms works. The dc bench was not converted: its per-load sweeps start from the
+guesses each time, and an op at 10 uA from the no-load guesses failed, so it keeps VOUT and SS guesses
+only, finds the no-load point off and skips its sweeps.
