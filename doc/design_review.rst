@@ -149,15 +149,17 @@ af68da6, schematic) unless the row says otherwise.
      - blocks accuracy_low, undershoot, settling_rise, psrr_1k, function
      - class-AB gate drive with a low catcher into MG and a high catcher push. A first cut regulates to 20 mA
        at slow_cold in a scratch transient but misses function_typical at tt (doc/failures.md, entries 13 to
-       15), so it is not in the regulator
-     - open: function at slow_cold 153.8 mV, undershoot at slow_cold 184 mV
+       15). On top of the soft start it meets function at every corner in `signoff sim` runs, but misses
+       short_recovery at slow_cold (357.3 us, entry 21), so it is not in the regulator
+     - open: function at slow_cold 153.8 mV, undershoot at slow_cold 182.4 mV (CI run of 2952928)
    * - M2
      - iq, loop, psrr and dc tie RDY to VIN with a source
      - blocks every DC and AC figure
-     - no bench drives an inner node; the loop bench passes exact starting guesses from its own load sweep,
-       and the step, limit, short and start-up benches begin with a power-up transient
-     - every bench, run as built; the no-load operating point at slow_cold is still off in the dc and loop
-       benches (open)
+     - no bench drives an inner node; the iq, psrr and loop benches take their first guesses from the end
+       of a 5 ms power-up (benches/guess.inc, guess.ctl), the loop bench then from its own load sweep, and
+       the step, limit, short and start-up benches begin with a power-up transient
+     - every bench, run as built; in the CI run of 2952928 the no-load operating point at slow_cold is off
+       in the loop and some psrr runs, and the dc bench finds no no-load point at any corner (open)
    * - M3
      - loop at tt: false operating points at 133 and 178 uA (VOUT 1.486 V)
      - blocks phase_margin
@@ -219,3 +221,13 @@ The findings R15 to R18 are listed in the following table, with the same coverin
      - blocks function_typical
      - tt budget kept apart at 10 mV
      - function_typical at tt
+
+6. Start-up after the second review
+===================================
+
+The plan's start-up item (Cc's charge on N2 removed within 50 us of VOUT reaching 1.1 V) is met by not
+leaving the charge there: a soft start on the OTA's reference side makes FB follow a ramp, so the loop
+never slews and N2 stays at its working point (spice/schald_softstart.sp, doc/failures.md entry 20). The
+covering run is the CI sign-off run of commit 2952928 (schematic): startup_time 140, 196.2 and 251.2 us at
+fast_hot, tt and slow_cold, startup_peak at most 1.217 V, function_typical 10.17 mV. After a short the
+soft start does not act, and the recovery still waits for N2 to drain (278.8 us at slow_cold).

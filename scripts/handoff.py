@@ -53,7 +53,7 @@ def probes():
 # Deck
 # ============================================================================
 
-def deck(corner, load, guess):
+def deck(corner, load, guess, powerup=False):
     settings = CORNERS[corner]
     cells = "\n".join(f".include {ROOT / 'spice' / name}.sp" for name in
                       ("schald_bias", "schald_core", "schald_pass", "schald_divider", "schald"))
@@ -63,6 +63,9 @@ def deck(corner, load, guess):
         # a probe that fails leaves no vector, so its line carries no number
         reads += ["unlet probe", f"let probe = {expression}", f"echo \"probe {name} $&probe\""]
     control = "\n".join(reads)
+    # the power-up deck ramps VIN over 10 us and keeps the end of a 5 ms transient
+    supply = "dc {vdd} pwl(0 0 10u {vdd})" if powerup else "dc {vdd}"
+    analysis = "tran 1u 5m" if powerup else "op"
     return f"""* Schald hand-off point at {corner}, {load:.6g} A
 .lib {KIT}/models/cornerMOShv.lib {settings['mos']}
 .lib {KIT}/models/cornerRES.lib {settings['res']}
@@ -72,7 +75,7 @@ def deck(corner, load, guess):
 {cells}
 .include {ROOT / 'benches' / 'board.inc'}
 xdut   vin vout vref en 0 schald
-Vsup   vsup 0 dc {{vdd}}
+Vsup   vsup 0 {supply}
 Rload  vout 0 {resistance:.6g}
 xprobe probe xdut.ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
@@ -80,7 +83,7 @@ Vprobe probe 0 dc 0.6
 {guess}
 .control
 set num_threads=1
-op
+{analysis}
 wrnodev solution.txt
 {control}
 .endc
@@ -92,12 +95,14 @@ wrnodev solution.txt
 # Run and read
 # ============================================================================
 
-def run_point(corner, load, guess, folder):
+def run_point(corner, load, guess, folder, powerup=False):
     path = folder / "handoff.sp"
-    path.write_text(deck(corner, load, guess))
+    path.write_text(deck(corner, load, guess, powerup))
     environment = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=600)
+    if powerup:
+        return None
     point = {}
     for line in result.stdout.splitlines():
         match = re.match(r"probe (\S+)\s*(.*)$", line.strip())
@@ -122,20 +127,27 @@ def run(corner, folder):
 
     ngspice restarts Newton's method from its own guess at every op, which
     fails at most loads of this circuit, so the previous solution is handed on
-    as .nodeset lines.
+    as .nodeset lines. The first guess is the end of a power-up transient at
+    the first load.
     """
     shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
-    guess = ".nodeset v(vout)=1.2 v(xdut.xcore.ss)={vdd} v(xdut.xcore.sb)=0"
+    guess = ""
+    run_point(corner, LOADS[0], guess, folder, powerup=True)
+    guess = nodesets(folder / "solution.txt")
     points = []
     for load in LOADS:
         point = run_point(corner, load, guess, folder)
         points.append((load, point))
         solution = folder / "solution.txt"
         if regulating(point) and solution.is_file():
-            lines = [line.replace(".ic ", ".nodeset ", 1) for line in solution.read_text().splitlines()
-                     if line.startswith(".ic ")]
-            guess = "\n".join(lines)
+            guess = nodesets(solution)
     return points
+
+
+def nodesets(solution):
+    """The .ic lines that wrnodev writes, as .nodeset guesses."""
+    return "\n".join(line.replace(".ic ", ".nodeset ", 1) for line in solution.read_text().splitlines()
+                     if line.startswith(".ic "))
 
 
 def regulating(point):

@@ -4,12 +4,14 @@ Schald is a 1.2 V, 20 mA low-dropout regulator macro for the always-on domain of
 from a 1.4 to 2.0 V rail, draws about 1.5 uA with no load and drives an off-chip 1 uF capacitor of 10 to
 100 mOhm ESR. A folded-cascode OTA with two outputs drives a PMOS pass array of 8 mm. At light load the
 OTA's second output holds the pass gate directly. Above a few microamperes a PMOS source follower, biased
-from a 1/2000 copy of the load current, takes the gate from the OTA's main output. Every device is sg13_hv,
+from a 1/2000 copy of the load current, takes the gate from the OTA's main output. A soft start ramps the OTA's reference side after power-up, so
+the output follows a ramp instead of slewing. Every device is sg13_hv,
 and the whole regulator is simulated on transistors with the kit's models.
 
 ## 1. Block diagram
 
-The regulator is built from four leaf cells and the top cell `schald`.
+The regulator is built from four leaf cells and the top cell `schald`; the core holds the OTA, the gate
+drive, the limit and the soft start.
 
 ```
  VIN ─────┬──────────────┬────────────────────────────┬─────────────┐
@@ -32,8 +34,9 @@ The cells are listed in the table below.
 | Cell | File | Contents |
 |---|---|---|
 | schald_bias | spice/schald_bias.sp | Beta multiplier on rhigh (K = 4, 750 kOhm), start-up, EN, RDY, 50 nA outputs IBP and IBN |
-| schald_core | spice/schald_core.sp | schald_ota, schald_buffer, schald_limit and Cc |
-| schald_ota | spice/schald_ota.sp | PMOS pair, folded cascode, tail of 100 nA plus 1.4 times the sensed current up to 1.4 uA, N2 clamp |
+| schald_core | spice/schald_core.sp | schald_ota, schald_buffer, schald_limit, schald_softstart and Cc |
+| schald_ota | spice/schald_ota.sp | PMOS pair with a third input on SS, folded cascode, tail of 100 nA plus 1.4 times the sensed current up to 1.4 uA, N2 clamp |
+| schald_softstart | spice/schald_softstart.sp | SS ramp from RDY (VOUT at 12 V/ms up to 0.9 V, then 4 V/ms), reset while RDY is low, tail boost flag SB below VOUT 0.9 V |
 | schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 4.3 MOhm to VIN, follower M8 with its drain limit, start-up hold, release sink |
 | schald_limit | spice/schald_limit.sp | Current limit of 2000 VREF / R, one comparator on each sense path, each with its own pull-up on VG |
 | schald_pass | spice/schald_pass.sp | One 8 mm instance, two 1/2000 sense copies and the common-gate stage |
@@ -42,47 +45,53 @@ The cells are listed in the table below.
 ## 2. Results
 
 The table below is copied from the table of the CI sign-off run (`.ci/run` on a clean clone of commit
-af68da6, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every figure comes from the
-schematic (transistors with estimated wire loads, no layout). Worst is the worst value over the corners, ESR
-values, supplies and samples of the row, and a row that is not measured gives no figure. The run took 765 s
-for the configuration and ended SIGNOFF OPEN. The rows of the current limit ran their 30 samples at tt
-only; `signoff sim` runs at the other corners are recorded in signoff/pending. Every row that is
-not met stands in signoff/pending with its best figure and reason.
+2952928 with an empty HOME, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every
+figure comes from the schematic (transistors with estimated wire loads, no layout). Worst is the worst value
+over the corners, ESR values, supplies and samples of the row, and a row that is not measured gives no
+figure. The whole of `.ci/run` took 1473 s, the configuration 1470 s, and the run ended SIGNOFF OPEN. The
+rows of the current limit ran their 30 samples at tt only. Every row that is not met stands in
+signoff/pending with its best figure and reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| No-load ground current, bias and divider included | at most 2.5 | 1.5334 | uA | tt | 1.5334 | 1.5334 | met on the schematic |
+| No-load ground current, bias and divider included | at most 2.5 | 1.5328 | uA | tt | 1.5328 | 1.5328 | met on the schematic |
 | Phase margin, worst load from 10 uA to 20 mA | at least 40 |  | deg |  |  |  | not measured |
-| Undershoot, load 1 mA to 20 mA in 1 us | at most 80 | 184.05 | mV | slow_cold esr=0.01 | 37.879 | 184.05 | missed on the schematic |
-| Overshoot, load 20 mA to 1 mA in 1 us | at most 80 | 26.153 | mV | fast_hot esr=0.01 | 5.9127 | 26.153 | met on the schematic |
-| Settling within 1 percent after the rising load step | at most 30 | 89.95 | us | slow_cold esr=0.01 | 5.75 | 89.95 | missed on the schematic |
-| Settling within 1 percent after the falling load step | at most 30 | 41.85 | us | fast_hot esr=0.1 | 35.7 | 41.85 | missed on the schematic |
+| Undershoot, load 1 mA to 20 mA in 1 us | at most 80 | 182.42 | mV | slow_cold esr=0.01 | 37.957 | 182.42 | missed on the schematic |
+| Overshoot, load 20 mA to 1 mA in 1 us | at most 80 | 24.857 | mV | fast_hot esr=0.01 | 6.0854 | 24.857 | met on the schematic |
+| Settling within 1 percent after the rising load step | at most 30 | 88.1 | us | slow_cold esr=0.01 | 5.2 | 88.1 | missed on the schematic |
+| Settling within 1 percent after the falling load step | at most 30 | 40.8 | us | slow_cold esr=0.1 | 33.85 | 40.8 | missed on the schematic |
 | PSRR at 1 kHz, 10 mA load, VIN 1.6 V and 2.0 V | at least 50 |  | dB |  |  |  | not measured |
 | Lowest output over line and load, mean less 3 sigma of mismatch | at least 1.164 |  | V |  |  |  | not measured |
 | Highest output over line and load, mean plus 3 sigma of mismatch | at most 1.236 |  | V |  |  |  | not measured |
-| Time until the output stays within 1 percent | at most 300 | 468.4 | us | tt vdd=1.8 | 113.2 | 468.4 | missed on the schematic |
-| Highest output during start-up | at most 1.26 | 1.2135 | V | slow_cold vdd=1.8 | 1.205 | 1.2135 | met on the schematic |
+| Time until the output stays within 1 percent | at most 300 | 251.2 | us | slow_cold vdd=1.8 | 140 | 251.2 | met on the schematic |
+| Highest output during start-up | at most 1.26 | 1.217 | V | fast_hot vdd=1.8 | 1.2075 | 1.217 | met on the schematic |
 | Bias output current after a 1 ms VIN ramp, the cell starting on its own | at least 10 | 33.894 | nA | slow_cold | 33.894 | 85.448 | met on the schematic |
-| Largest output error at 0, 1 and 20 mA after power-up, typical corner | at most 12 | 6.72 | mV | tt | 6.72 | 6.72 | met on the schematic |
-| Largest output error at 0, 1 and 20 mA after power-up | at most 36 | 153.84 | mV | slow_cold | 6.72 | 153.84 | missed on the schematic |
+| Largest output error at 0, 1 and 20 mA after power-up, typical corner | at most 12 | 10.174 | mV | tt | 10.174 | 10.174 | met on the schematic |
+| Largest output error at 0, 1 and 20 mA after power-up | at most 36 | 153.82 | mV | slow_cold | 10.174 | 153.82 | missed on the schematic |
 | Model phase margin at 10 mA less the transistors', absolute | at most 6 |  | deg |  |  |  | not measured |
-| Undershoot, load 10 uA to 20 mA in 1 us | at most 150 | 556.09 | mV | slow_cold esr=0.01 iload_low=1e-05 | 66.534 | 556.09 | missed on the schematic (stretch) |
+| Undershoot, load 10 uA to 20 mA in 1 us | at most 150 | 451.85 | mV | slow_cold esr=0.01 iload_low=1e-05 | 70.369 | 451.85 | missed on the schematic (stretch) |
 | PSRR at 1 MHz, 10 mA load | at least 35 |  | dB |  |  |  | not measured (stretch) |
-| Lowest limited current, output forced from 0 to 1.16 V | at least 26 | 45.049 | mA | tt sample 24 | 45.049 | 51.087 | met on the schematic |
-| Highest limited current, output forced from 0 to 1.16 V | at most 100 | 52.881 | mA | tt sample 29 | 46.6 | 52.881 | met on the schematic |
-| Settled current into a 10 mOhm short | at least 26 | 38.331 | mA | slow_cold | 38.331 | 74.502 | met on the schematic |
-| Settled current into a 10 mOhm short | at most 100 | 74.502 | mA | fast_hot | 38.331 | 74.502 | met on the schematic |
-| Time from the end of a 100 us short until the output stays within 1 percent | at most 300 | 280.8 | us | slow_cold | 33 | 280.8 | met on the schematic |
-| EN rising at steady VIN into 60 Ohm, time until VOUT stays within 1.188 to 1.212 V | at most 300 |  | us |  |  |  | not measured |
+| Lowest limited current, output forced from 0 to 1.16 V | at least 26 | 45.17 | mA | tt sample 3 | 45.17 | 50.169 | met on the schematic |
+| Highest limited current, output forced from 0 to 1.16 V | at most 100 | 52.811 | mA | tt sample 28 | 47.507 | 52.811 | met on the schematic |
+| Settled current into a 10 mOhm short | at least 26 | 38.331 | mA | slow_cold | 38.331 | 74.503 | met on the schematic |
+| Settled current into a 10 mOhm short | at most 100 | 74.503 | mA | fast_hot | 38.331 | 74.503 | met on the schematic |
+| Time from the end of a 100 us short until the output stays within 1 percent | at most 300 | 278.8 | us | slow_cold | 42.9 | 278.8 | met on the schematic |
+| EN rising at steady VIN into 60 Ohm, time until VOUT stays within 1.188 to 1.212 V | at most 300 | 500 | us | slow_cold | 104.8 | 500 | missed on the schematic |
 | Phase margin from 10 uA to 1 mA in every mismatch sample, offset between the OTA's two outputs | at least 40 |  | deg |  |  |  | not measured |
-| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.6 and 1.8 V, regions B and C | at most 80 | 48.104 | mV | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 6.6869 | 48.104 | met on the schematic |
-| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.4 V, regions B and C | at most 80 | 68.162 | mV | tt esr=0.1 iload_low=0.001 vdd=1.4 | 59.799 | 68.162 | met on the schematic |
-| Settling within 1 percent after the rising step, VIN 1.6 and 1.8 V | at most 30 | 15.75 | us | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 0 | 15.75 | met on the schematic |
-| Settling within 1 percent after the rising step, VIN 1.4 V | at most 30 | 11.1 | us | tt esr=0.1 iload_low=0.01 vdd=1.4 | 4.25 | 11.1 | met on the schematic |
+| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.6 and 1.8 V, regions B and C | at most 80 | 48.198 | mV | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 6.7105 | 48.198 | met on the schematic |
+| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.4 V, regions B and C | at most 80 | 68.581 | mV | tt esr=0.1 iload_low=0.001 vdd=1.4 | 59.799 | 68.581 | met on the schematic |
+| Settling within 1 percent after the rising step, VIN 1.6 and 1.8 V | at most 30 | 15.4 | us | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 0 | 15.4 | met on the schematic |
+| Settling within 1 percent after the rising step, VIN 1.4 V | at most 30 | 11.15 | us | tt esr=0.1 iload_low=0.01 vdd=1.4 | 4.4 | 11.15 | met on the schematic |
 
-The class-AB gate drive of the plan is not in this circuit. Its first cut regulated to 20 mA at slow_cold in a
-scratch transient, but it left 16.3 mV at no load at tt after start-up, which misses function_typical, so
-the gate drive is still the follower and second output alone (doc/failures.md, entries 13 to 15).
+The soft start brings the start-up time under 300 us at every corner (251.2 us at slow_cold); before it,
+tt took 468.4 us. The no-load error at tt after power-up rose from 6.72 to 10.17 mV, since VOUT now comes
+from a ramp that ends slightly above the no-load operating point rather than creeping up from below.
+
+The class-AB gate drive of the plan is not in this circuit. On top of the soft start it met function at
+every corner and undershoot at slow_cold in `signoff sim` runs of the circuit on branch classab-softstart
+(schematic), but its short recovery at slow_cold took
+357.3 us against 300 us, so the gate drive is still the follower and second output alone
+(doc/failures.md, entries 13 to 16 and 21).
 
 ### 2.1 Hand-off
 
@@ -90,8 +99,10 @@ The hand-off sweep (`make handoff`, one operating point a load, each starting fr
 gives the device that holds the pass gate. Region A is the second output alone with M8 off, region B is the
 follower M8, and region C is the follower at its floor (N1 below 0.15 V).
 
-The sweep at tt and 1.8 V is given in the following table. M8 is off at no load and holds the gate from
-10 uA up.
+The sweep at tt and 1.8 V is given in the following table, from the circuit before the soft start. M8 is
+off at no load and holds the gate from 10 uA up. On the circuit with the soft start (commit 2952928),
+`make handoff` starts from a power-up and gives the same no-load point (1.2095 V), but finds no operating
+point at 10 uA or above from the no-load guesses, nor any at slow_cold (signoff/pending, handoff_sweep).
 
 | Load | VOUT | VG | N1 | I(M8) | Region |
 |---|---|---|---|---|---|
@@ -124,7 +135,10 @@ the regulator. RDY, the start-up hold and every other inner net run as built.
 
 Every DC and AC bench prints its operating point's VOUT, RDY and bias current, and withholds its figures when
 the regulator is off: bias below 10 nA, RDY below VIN/2, or VOUT more than 5% from 1.2 V. ngspice replaces
-a failed operating point with a transient snapshot, so the state is judged by its values. Each ac analysis
+a failed operating point with a transient snapshot, so the state is judged by its values. The iq, psrr and
+loop benches build the regulator from its blocks, power it up from a 10 us VIN ramp for 5 ms, and give the
+end point of that transient to Newton's method as `.nodeset` guesses (benches/guess.inc and guess.ctl);
+the dc bench still starts from guesses on VOUT and the soft start alone. Each ac analysis
 solves its own operating point, so the psrr and loop benches compare its pass current with the checked one
 and withhold the figure when they differ by more than 1%. The loop bench injects by Tian's method at FB at
 28 loads from 10 uA to 20 mA, each starting from the matching point of its own DC load sweep, and
