@@ -48,7 +48,9 @@ The table below is copied from the table of the CI sign-off run (`.ci/run` on a 
 2952928 with an empty HOME, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every
 figure comes from the schematic (transistors with estimated wire loads, no layout). Worst is the worst value
 over the corners, ESR values, supplies and samples of the row, and a row that is not measured gives no
-figure. The whole of `.ci/run` took 1473 s, the configuration 1470 s, and the run ended SIGNOFF OPEN. The
+figure. The whole of `.ci/run` took 1473 s, the configuration 1470 s, and the run ended SIGNOFF OPEN. A
+second clean-clone run on commit e534c4f, which changes only the README, doc, pending and the hand-off
+script, took 1478 s and gave the same table. The
 rows of the current limit ran their 30 samples at tt only. Every row that is not met stands in
 signoff/pending with its best figure and reason.
 
