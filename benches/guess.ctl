@@ -1,8 +1,8 @@
 *ng_script
 * ----------------------------------------------------------------------------
 * guess.ctl    Copies the last point of the current plot (a transient, a sweep
-*              or an op) into guess.inc's
-*              starting guesses, then resets, so that the next op starts there
+*              or an op) into guess.inc's starting guesses, then resets, so
+*              that the next op starts there
 * ----------------------------------------------------------------------------
 
 .control

@@ -131,8 +131,7 @@ def run(corner, folder):
     the first load.
     """
     shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
-    guess = ""
-    run_point(corner, LOADS[0], guess, folder, powerup=True)
+    run_point(corner, LOADS[0], "", folder, powerup=True)
     guess = nodesets(folder / "solution.txt")
     points = []
     for load in LOADS:
