@@ -168,7 +168,7 @@ The plan brakes the start-up ramp at FB near VREF and removes the rest with the 
 class-AB gate drive the ramp braked at 1.08 V at tt, and Cc's charge on N2 held the main path off until
 0.25 ms, after which VOUT overshot to 1.2165 V and stayed (entry 15). A third input transistor on the OTA's
 reference side, its gate on a ramp SS, makes the loop follow SS instead of slewing. Three cuts failed in
-scratch transients at tt and 1.8 V (class-AB drive, no load):
+scratch transients at tt and 1.8 V on the schematic (class-AB drive, no load):
 
 - SS from 25 nA into 5 pF alone: VOUT jumped to 0.33 V when RDY released the gate, then stalled at 0.36 V
   while SS rose, and stalled again at 1.13 V. Cause: below VOUT 0.8 V the common-gate sense has no
@@ -182,12 +182,13 @@ scratch transients at tt and 1.8 V (class-AB drive, no load):
 Fix (spice/schald_softstart.sp): the boost flag trips as SS passes one NMOS threshold (VOUT about 0.9 V),
 where the sensed charging current already holds the tail at its cap, and SS rises at 75 nA / 12 pF below
 that and at 25 nA / 12 pF above it. The reference-side transistor is twice xm1, so at equal gates the pass
-stays off when the ramp starts. `signoff sim` of the start-up bench then gave 196.2 us at tt, 251.2 us at
-slow_cold and 140 us at fast_hot, with peaks of 1.2104, 1.2075 and 1.2170 V (schematic).
+stays off when the ramp starts. The CI sign-off run of commit 2952928 (schematic) then gave 196.2 us at tt,
+251.2 us at slow_cold and 140 us at fast_hot, with peaks of at most 1.217 V.
 
 ## 21. Class-AB gate drive with the soft start
 
-With the soft start, the class-AB first cut met function at every corner in `signoff sim` (tt 9.66 mV,
+With the soft start, the class-AB first cut (the circuit of commit 5bbf500, branch classab-softstart)
+met function at every corner in `signoff sim` runs on the schematic (tt 9.66 mV,
 slow_cold 22.1 mV, fast_hot 23.4 mV), startup_time at every corner, and undershoot at slow_cold (55.4 mV
 against 184 mV). It missed short_recovery at slow_cold, 357.3 us against 280.8 us with the old gate drive and
 a limit of 300 us: after the short, VOUT rose at the limit to 1.126 V, Cc's charge took N2 to 0.58 V, and
@@ -208,12 +209,12 @@ Not fixed. The class-AB gate drive stays off the regulator; the soft start alone
 
 ## 22. Operating points with the soft start
 
-With SS, SB and the soft-start switch nodes added, `op` from a guess on VOUT alone failed at tt, and
-ngspice's fallback returned a 10 us transient snapshot (VOUT 0.67 V, SS 0.02 V). A 4 ms transient fallback
-(`optran`) gave 1.2097 V at tt but not a DC solution, so the iq bench found no quiet stretch, and it
-stopped with timestep too small at fast_hot. Fix: the iq, psrr and loop benches build the regulator from
-its blocks, power it up from a 10 us VIN ramp, copy the end point of that transient into `.nodeset`
-guesses (benches/guess.inc and guess.ctl), reset and solve. A 2 ms power-up was too short for the loop
-bench at tt (op off); 5 ms works. The dc bench was not converted: its per-load sweeps start from the
-guesses each time, and an op at 10 uA from the no-load guesses failed, so it keeps VOUT and SS guesses
-only, finds the no-load point off and skips its sweeps.
+With SS, SB and the soft-start switch nodes added, `op` from a guess on VOUT alone failed at tt, and ngspice's
+fallback returned a 10 us transient snapshot (VOUT 0.67 V, SS 0.02 V). A 4 ms transient fallback (`optran`)
+gave 1.2097 V at tt but not a DC solution, so the iq bench found no quiet stretch, and it stopped with
+timestep too small at fast_hot. Figures from scratch decks and `signoff sim` runs on the schematic. Fix: the iq, psrr and loop
+benches build the regulator from its blocks, power it up from a 10 us VIN ramp, copy the end point of that
+transient into `.nodeset` guesses (benches/guess.inc and guess.ctl), reset and solve. A 2 ms power-up was too
+short for the loop bench at tt (op off); 5 ms works. The dc bench was not converted: its per-load sweeps start
+from the guesses each time, and an op at 10 uA from the no-load guesses failed, so it keeps VOUT and SS
+guesses only, finds the no-load point off and skips its sweeps.
