@@ -50,7 +50,8 @@ figure comes from the schematic (transistors with estimated wire loads, no layou
 over the corners, ESR values, supplies and samples of the row, and a row that is not measured gives no
 figure. The whole of `.ci/run` took 1473 s, the configuration 1470 s, and the run ended SIGNOFF OPEN. A
 second clean-clone run on commit e534c4f, which changes only the README, doc, pending and the hand-off
-script, took 1478 s and gave the same table. The
+script, took 1478 s and gave the same table, as did a third on commit fd66b7d (two tidied lines in
+benches/guess.ctl and the hand-off script), which took 1572 s. The
 rows of the current limit ran their 30 samples at tt only. Every row that is not met stands in
 signoff/pending with its best figure and reason.
 
