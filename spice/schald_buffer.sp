@@ -38,9 +38,46 @@ xm18   D8   ISNS VSS  VSS  sg13_hv_nmos w=400u l=2u  ; 40 x sense, starves M8 be
 
 * follower bias, 5 x the sensed current up to 3 uA
 xm9n   P9   ISNS C9   VSS  sg13_hv_nmos w=10u  l=2u  ; 1 x sense
-xm9c   C9   IBP  VSS  VSS  sg13_hv_nmos w=24u  l=4u  ; 12 units cap the copy at 0.6 uA, so region C can pull VG down
+xm9c   C9   IBP  VSS  VSS  sg13_hv_nmos w=24u  l=4u  ; 12 units cap the copy at 0.6 uA, 3 uA of follower bias
 xm9d   P9   P9   VIN  VIN  sg13_hv_pmos w=10u  l=1u  ; diode
 xm9    VG   P9   VIN  VIN  sg13_hv_pmos w=50u  l=1u  ; 5 x, also brakes MP at the end of start-up
+
+* ============================================================================
+* Low catcher, NMOS sink MG on VG (region C)
+* ============================================================================
+
+* clamp reference, 25 nA
+xmlr   LREF IBN  VIN  VIN  sg13_hv_pmos w=1u   l=4u  ; half unit
+xmlrd  LREF LREF VSS  VSS  sg13_hv_nmos w=0.5u l=8u  ; narrow long diode, 1/160 of the catcher
+
+* catcher conducts the OTA's excess pull once N1 falls near 0.2 V
+xmlc   LCD  LREF N1   VSS  sg13_hv_nmos w=10u  l=1u  ; 160 x the reference, clamps N1 about 0.19 V below LREF's VGS
+xmlcd  LCD  LCD  VIN  VIN  sg13_hv_pmos w=1u   l=1u  ; catcher diode
+
+* gain of 20 into MG, and the follower bias turned off
+xmlk   MGE  LCD  VIN  VIN  sg13_hv_pmos w=5u   l=1u  ; x 5
+xmgen  MGE  RDY  MGD  VSS  sg13_hv_nmos w=2u   l=0.45u  ; MG stays off until the bias runs, so the start-up hold keeps VG at VIN
+xmlst  P9   LCD  VIN  VIN  sg13_hv_pmos w=12u  l=1u  ; x 12, takes over xm9n's current so the follower bias fades in region C; x 30 oscillates
+xmgd   MGD  MGD  VSS  VSS  sg13_hv_nmos w=4u   l=4u  ; diode
+xmg    VG   MGD  VSS  VSS  sg13_hv_nmos w=16u  l=4u  ; x 4, 30 uA fully steered, long for a low gds at 0.3 uA
+
+* ============================================================================
+* High catcher, PMOS push on VG after a falling load
+* ============================================================================
+
+* clamp reference, 25 nA
+xmhr   HREF IBP  VSS  VSS  sg13_hv_nmos w=1u   l=4u  ; half unit
+xmhrd  HREF HREF VIN  VIN  sg13_hv_pmos w=0.5u l=8u  ; narrow long diode, 1/160 of the catcher
+
+* catcher conducts the OTA's excess push once N1 rises near VIN - 0.2 V
+xmhc   HCD  HREF N1   N1   sg13_hv_pmos w=10u  l=1u  ; own NWell on N1, 160 x the reference
+xmhcd  HCD  HCD  VSS  VSS  sg13_hv_nmos w=1u   l=1u  ; catcher diode
+
+* gain of 20, capped at 40 x the sensed current so it is off at no load
+xmhk   HP   HCD  HL   VSS  sg13_hv_nmos w=1u   l=1u  ; x 1
+xmhl   HL   ISNS VSS  VSS  sg13_hv_nmos w=20u  l=2u  ; 2 x sense caps the copy
+xmhpd  HP   HP   VIN  VIN  sg13_hv_pmos w=2u   l=1u  ; diode
+xmhp   VG   HP   VIN  VIN  sg13_hv_pmos w=40u  l=1u  ; x 20, about 30 uA fully steered
 
 * ============================================================================
 * Start-up hold and release sink

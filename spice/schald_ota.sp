@@ -64,4 +64,20 @@ xmp4c  N1   PCAS P4   VIN  sg13_hv_pmos w=10u  l=1u  ; cascode
 * the pair's drain junction would forward into the tail and flip its steering.
 xmcl   N2   N2   VSS  VSS  sg13_hv_nmos w=20u  l=1u  ; under 1 nA at 0.2 V, several uA above 0.5 V
 
+* Active N2 clamp. When VOUT rises fast after a short, Cc's current lifts N2
+* until xmc2 turns off, and the charge left there holds N1 high for 200 us.
+* NREF is a replica of N2 with xmc2 carrying 5 nA, a decade below its least
+* working current. The PMOS pair compares N2 with NREF at its gates, so the
+* clamp draws no DC current from N2 and leaves the loop alone; once N2 passes
+* NREF, CLD rises and the stacked sink takes Cc's current.
+xmdr   VIN  NCAS NREF VSS  sg13_hv_nmos w=20u  l=1u  ; replica of xmc2
+xmdk   NREF IBP  VSS  VSS  sg13_hv_nmos w=0.4u l=8u  ; a tenth of the unit, 5 nA, sets the replica's current
+xmdt   QT   IBN  VIN  VIN  sg13_hv_pmos w=1u   l=4u  ; comparator tail, 25 nA
+xmqa   QD   N2   QT   QT   sg13_hv_pmos w=4u   l=1u  ; pair in its own NWell; takes the whole tail while N2 is below NREF
+xmqb   CLD  NREF QT   QT   sg13_hv_pmos w=4u   l=1u  ; matched to xmqa; its offset is small against the decade of margin
+xmqd   QD   QD   VSS  VSS  sg13_hv_nmos w=1u   l=2u  ; mirror diode
+xmqo   CLD  QD   VSS  VSS  sg13_hv_nmos w=1u   l=2u  ; holds CLD at VSS while N2 is below NREF, so the sink is off
+xmdc   N2   CLD  DCS  VSS  sg13_hv_nmos w=1u   l=1u  ; sink, several uA with CLD high
+xmdcs  DCS  CLD  VSS  VSS  sg13_hv_nmos w=1u   l=1u  ; stacked, so the sink leaks nothing measurable at rest
+
 .ends schald_ota

@@ -205,7 +205,7 @@ the main path stayed off for about 200 us while the 0.1 uA tail drained it. Atte
   fast_hot the clamp's leakage at N2's resting 0.2 V lifted VOUT at no load, and function read 36.7 and
   69.9 mV for the two widest.
 
-Not fixed. The class-AB gate drive stays off the regulator; the soft start alone is in it.
+Not fixed in that run; entry 23 gives the fix.
 
 ## 22. Operating points with the soft start
 
@@ -218,3 +218,25 @@ transient into `.nodeset` guesses (benches/guess.inc and guess.ctl), reset and s
 short for the loop bench at tt (op off); 5 ms works. The dc bench was not converted: its per-load sweeps start
 from the guesses each time, and an op at 10 uA from the no-load guesses failed, so it keeps VOUT and SS
 guesses only, finds the no-load point off and skips its sweeps.
+
+## 23. Active N2 clamp
+
+Entry 21 left N2 charged to 0.58 V after a short. Fourth attempt: a clamp that holds N2 within the
+cascode's range. The circuit of entry 21 plus the clamp was run with `signoff sim` on the schematic.
+
+- First cut: an NMOS copy of xmc2 (gate NCAS, source N2, twice its width) with a 5 nA PMOS load on its drain,
+  whose rise turns on a sink on N2. short_recovery at slow_cold fell from 357.3 to 105.4 us. With a matched
+  copy on F1 for balance, function at fast_hot read 31.3 mV against 23.4 mV: the second output mirrors F1's
+  branch six times and took the copy's current as an error. Without the F1 copy function read 7.0, 21.3 and
+  19.2 mV at tt, slow_cold and fast_hot, but the loop bench at tt read a reversed loop sign (positive feedback
+  at low frequency) from 10 uA to 4.2 mA, and a margin of 0 degrees where the circuit without the clamp gave
+  44.1 degrees. Scratch runs of the loop deck at 10 uA and 1 mA: with the copy's load current off the sign
+  was right again; with the sink off, or the load at 1 nA, or a matched 5 nA sink on N2 to cancel the load,
+  it stayed reversed. Cause: the copy's drain current enters N2, the node whose impedance sets the first
+  output's gain, and the loop's sign at DC depends on that gain; the mechanism was not traced further.
+- Fix: a replica NREF of N2 with xmc2 at 5 nA (an NMOS like xmc2 from NCAS, a 5 nA sink) and a PMOS pair
+  that compares N2 with NREF at its gates, driving the stacked sink. No DC current enters N2. In the loop
+  deck at 10 uA and 1 mA the DC point and the loop matched the circuit without the clamp. `signoff sim`:
+  short_recovery 128 us at slow_cold, 88.5 us at tt, 45.8 us at fast_hot; function 9.67, 22.4 and 23.4 mV;
+  phase_margin 44.09 degrees at tt; undershoot 54.9 mV at slow_cold.
+
