@@ -17,3 +17,7 @@ Lfeed  vfeed  vin    1n
 Vref   vref0  0      dc 0.6
 Rref   vref0  vref   10k
 Ren    vsup   en     10k
+
+* 1 POhm from every node to ground. Without it the transient can stop with
+* timestep too small near VIN 1 V of the power-up ramp; it adds under 1 pA.
+.options rshunt=1e15

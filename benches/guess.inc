@@ -29,7 +29,7 @@
 .nodeset v(xcore.xota.cap)={g35} v(xcore.xota.f1)={g36} v(xcore.xota.p3)={g37} v(xcore.xota.p4)={g38}
 .nodeset v(xbias.rtop)={g39} v(xbias.rcore1)={g40} v(xbias.rcore2)={g41} v(xbias.sense)={g42}
 .nodeset v(xbias.follow)={g43} v(xbias.kick)={g44} v(xbias.kick_top)={g45}
-.nodeset v(xcore.xbuf.lref)={g46} v(xcore.xbuf.lcd)={g47} v(xcore.xbuf.mge)={g48} v(xcore.xbuf.mgd)={g49}
+.nodeset v(xcore.xbuf.lref)={g46} v(xcore.xbuf.lcd)={g47} v(xcore.xbuf.mgs)={g48} v(xcore.xbuf.mgd)={g49}
 .nodeset v(xcore.xbuf.href)={g50} v(xcore.xbuf.hcd)={g51} v(xcore.xbuf.hp)={g52} v(xcore.xbuf.hl)={g53}
 .nodeset v(xcore.xota.cld)={g54} v(xcore.xota.dcs)={g55} v(xcore.xota.nref)={g56} v(xcore.xota.qt)={g57}
 .nodeset v(xcore.xota.qd)={g58}

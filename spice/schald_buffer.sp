@@ -54,12 +54,12 @@ xmlrd  LREF LREF VSS  VSS  sg13_hv_nmos w=0.5u l=8u  ; narrow long diode, 1/160 
 xmlc   LCD  LREF N1   VSS  sg13_hv_nmos w=10u  l=1u  ; 160 x the reference, clamps N1 about 0.19 V below LREF's VGS
 xmlcd  LCD  LCD  VIN  VIN  sg13_hv_pmos w=1u   l=1u  ; catcher diode
 
-* gain of 20 into MG, and the follower bias turned off
-xmlk   MGE  LCD  VIN  VIN  sg13_hv_pmos w=5u   l=1u  ; x 5
-xmgen  MGE  RDY  MGD  VSS  sg13_hv_nmos w=2u   l=0.45u  ; MG stays off until the bias runs, so the start-up hold keeps VG at VIN
+* gain of 80 into MG, and the follower bias turned off
+xmlk   MGD  LCD  VIN  VIN  sg13_hv_pmos w=10u  l=1u  ; x 10
 xmlst  P9   LCD  VIN  VIN  sg13_hv_pmos w=12u  l=1u  ; x 12, takes over xm9n's current so the follower bias fades in region C; x 30 oscillates
 xmgd   MGD  MGD  VSS  VSS  sg13_hv_nmos w=4u   l=4u  ; diode
-xmg    VG   MGD  VSS  VSS  sg13_hv_nmos w=16u  l=4u  ; x 4, 30 uA fully steered, long for a low gds at 0.3 uA
+xmg    VG   MGD  MGS  VSS  sg13_hv_nmos w=32u  l=4u  ; x 8; at a gain of 20 region C at slow_cold cycled at 30 us
+xmgsw  MGS  RDY  VSS  VSS  sg13_hv_nmos w=20u  l=0.45u  ; MG off until the bias runs; in MG's source only, so the diode holds MGD low meanwhile
 
 * ============================================================================
 * High catcher, PMOS push on VG after a falling load

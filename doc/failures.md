@@ -240,3 +240,36 @@ cascode's range. The circuit of entry 21 plus the clamp was run with `signoff si
   short_recovery 128 us at slow_cold, 88.5 us at tt, 45.8 us at fast_hot; function 9.67, 22.4 and 23.4 mV;
   phase_margin 44.09 degrees at tt; undershoot 54.9 mV at slow_cold.
 
+## 24. Region C at slow_cold, a 30 to 50 us cycle
+
+With the class-AB gate drive, the step from 1 to 20 mA at slow_cold and 1.4 V never settled: VOUT cycled
+between 1.14 and 1.22 V with a period of 40 to 50 us, and settling_rise read 100 us (`signoff sim`,
+schematic). Series-meter scratch runs on the VG net showed MG sinking at most 0.5 uA where 30 uA was
+intended. Cause: MG's enable switch sat in series above the mirror diode as a source follower with its gate
+on RDY, so at VIN 1.4 V and 0 C it held MGD near 0.64 V. Attempts: the current limit's pull-ups taken off VG
+(no change, so the limit was not the cause), a path from the high catcher that empties MGD (no change), and
+MG's gain at 5 (worse). Fix: the enable switch moved into MG's source, leaving the diode at VSS, and the gain
+raised. At a gain of 20 the cycle stayed at ESR 10 mOhm; at 40, settling_rise read 35.6 us; at 80 (xmlk x 10,
+MG x 8) it read 10.05 us, with undershoot 35.4 mV, overshoot 20.7 mV, settling_fall 22.7 us and function
+8.5 mV at slow_cold. A first placement of the switch under the diode as well let MGD float up while RDY was
+low, and the power-up of the iq, limit and startup benches stopped with timestep too small near VIN 1 V.
+
+## 25. Timestep too small near VIN 1 V of the power-up
+
+Several benches stopped at 4.8 to 5.4 us of the 10 us VIN ramp with 'timestep too small, trouble with node
+vout' after small circuit changes (a 10 pF cap at the OTA's tail mirror, the MG switch), while the same deck
+ran through with a 20 us ramp, with the trapezoidal method or with a shunt on every node, and a stop at 5.4 us
+ran through 5.34 us. Nothing in the circuit moves fast there (VOUT still 0 V, RDY low). Fix: board.inc sets
+`rshunt=1e15`, 1 POhm from every node to ground, under 1 pA in all.
+
+## 26. A 470 kHz cycle at 1 mA
+
+At 1 mA the gate drive holds a cycle of about 2.1 us: VG swings from 1.13 to 1.30 V and N1 from 0.61 to
+1.20 V at tt, with 1 mV at VOUT. It was there before the class-AB gate drive too (commit 1029576). In scratch
+runs it stopped when the adaptive tail's input (xmsa) was held at its DC value, and not when the follower
+bias, the M8 sink, the high catcher's cap or the release detector were held. A 10 pF capacitor on the tail
+mirror's diode (PA) stopped it and brought settling_fall at tt to 23.05 us and phase_margin at tt to 50.5
+degrees, and an RC of 1 MOhm and 1 pF before xmsa stopped it too, but with either, the step from no load to
+1 mA in the function bench at tt set off a relaxation cycle (VOUT 1.21 to 1.29 V, VG 0.65 to 1.79 V) in which
+the low catcher and the release sink take turns. Not fixed; settling_fall stays pending.
+
