@@ -244,16 +244,16 @@ cascode's range. The circuit of entry 21 plus the clamp was run with `signoff si
 
 With the class-AB gate drive, the step from 1 to 20 mA at slow_cold and 1.4 V never settled: VOUT cycled
 between 1.14 and 1.22 V with a period of 40 to 50 us, and settling_rise read 100 us (`signoff sim`,
-schematic). Series-meter scratch runs on the VG net showed MG sinking at most 0.5 uA where 30 uA was
-intended. Cause: MG's enable switch sat in series above the mirror diode as a source follower with its gate
-on RDY, so at VIN 1.4 V and 0 C it held MGD near 0.64 V. Attempts: the current limit's pull-ups taken off VG
-(no change, so the limit was not the cause), a path from the high catcher that empties MGD (no change), and
-MG's gain at 5, 8 and 10 (the cycle stayed). Fix: the enable switch moved into MG's source, leaving the diode at VSS, and the gain
-raised. At a gain of 20 the cycle stayed at ESR 10 mOhm (30.95 us at 100 mOhm); at 40, settling_rise read
-35.6 us; at 80 (xmlk x 10,
-MG x 8) it read 10.05 us, with undershoot 35.4 mV, overshoot 20.7 mV, settling_fall 22.7 us and function
-8.5 mV at slow_cold. A first placement of the switch under the diode as well let MGD float up while RDY was
-low, and the power-up of the iq, limit and startup benches stopped with timestep too small near VIN 1 V.
+schematic). Series-meter scratch runs on the VG net showed MG sinking at most 0.5 uA where 30 uA was intended.
+Cause: MG's enable switch sat in series above the mirror diode as a source follower with its gate on RDY, so
+at VIN 1.4 V and 0 C it held MGD near 0.64 V. Attempts: the current limit's pull-ups taken off VG (no change,
+so the limit was not the cause), a path from the high catcher that empties MGD (no change), and MG's gain at
+5, 8 and 10 (the cycle stayed). Fix: the enable switch moved into MG's source, leaving the diode at VSS, and
+the gain raised. At a gain of 20 the cycle stayed at ESR 10 mOhm (30.95 us at 100 mOhm); at 40, settling_rise
+read 35.6 us; at 80 (xmlk x 10, MG x 8) it read 10.05 us, with undershoot 35.4 mV, overshoot 20.7 mV,
+settling_fall 22.7 us and function 8.5 mV at slow_cold. A first placement of the switch under the diode as
+well let MGD float up while RDY was low, and the power-up of the iq, limit and startup benches stopped with
+timestep too small near VIN 1 V.
 
 ## 25. Timestep too small near VIN 1 V of the power-up
 
