@@ -4,7 +4,7 @@
 
 .subckt schald_softstart VIN VSS IBN RDY SS SB
 
-* SS rises at 75 nA / CSS once RDY is high, and at 25 nA / CSS once SB falls.
+* SS rises at 80 nA / CSS once RDY is high, and at 30 nA / CSS once SB falls.
 * The OTA's third input takes the lower of SS and VREF, so FB follows the
 * ramp and the loop never slews. SB keeps the OTA's tail at its cap while VOUT
 * is below the common-gate sense's headroom, so the pair can carry Cc's
@@ -15,10 +15,10 @@
 * Ramp
 * ============================================================================
 
-xmsi   SS   IBN  VIN  VIN  sg13_hv_pmos w=1u   l=4u  ; half unit, 25 nA; in triode once SS reaches VIN, no standing current
+xmsi   SS   IBN  VIN  VIN  sg13_hv_pmos w=1.2u l=4u  ; 30 nA; 25 nA took 301 us into 60 Ohm at slow_cold; in triode once SS reaches VIN
 xmsf   SF   IBN  VIN  VIN  sg13_hv_pmos w=2u   l=4u  ; one unit, 50 nA more while SB is high, so the ramp is fast up to VOUT 0.9 V
 xmsw   SS   SB   SF   VSS  sg13_hv_nmos w=1u   l=1u  ; switch, opens as SB falls
-xcss   SS   VSS  cap_cmim w=90u  l=90u  ; 12 pF: VOUT rises at 12 V/ms to 0.9 V, then at 4 V/ms, slow enough for the light-load loop at the end
+xcss   SS   VSS  cap_cmim w=90u  l=90u  ; 12 pF: VOUT rises at 13 V/ms to 0.9 V, then at 5 V/ms, slow enough for the light-load loop at the end
 
 * ============================================================================
 * Boost flag, high while SS is below about one NMOS threshold
