@@ -272,5 +272,7 @@ bias, the M8 sink, the high catcher's cap or the release detector were held. A 1
 mirror's diode (PA) stopped it and brought settling_fall at tt to 23.05 us and phase_margin at tt to 50.5
 degrees, and an RC of 1 MOhm and 1 pF before xmsa stopped it too, but with either, the step from no load to
 1 mA in the function bench at tt set off a relaxation cycle (VOUT 1.21 to 1.29 V, VG 0.65 to 1.79 V) in which
-the low catcher and the release sink take turns. Not fixed; settling_fall stays pending.
+the low catcher and the release sink take turns. An RC of 300 or 500 kOhm and 1 pF before xmsa left both the
+cycle and the relaxation, and halving or quartering xmsa left the cycle. Not fixed; settling_fall stays
+pending.
 
