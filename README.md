@@ -4,9 +4,11 @@ Schald is a 1.2 V, 20 mA low-dropout regulator macro for the always-on domain of
 from a 1.4 to 2.0 V rail, draws about 1.5 uA with no load and drives an off-chip 1 uF capacitor of 10 to
 100 mOhm ESR. A folded-cascode OTA with two outputs drives a PMOS pass array of 8 mm. At light load the
 OTA's second output holds the pass gate directly. Above a few microamperes a PMOS source follower, biased
-from a 1/2000 copy of the load current, takes the gate from the OTA's main output. A soft start ramps the OTA's reference side after power-up, so
-the output follows a ramp instead of slewing. Every device is sg13_hv,
-and the whole regulator is simulated on transistors with the kit's models.
+from a 1/2000 copy of the load current, takes the gate from the OTA's main output. Where the gate must go
+below the follower's floor (1.4 V supply, 20 mA, slow corner), a low catcher on the main output drives an
+NMOS sink on the gate with a gain of 80, and a high catcher pushes the gate up after a falling load. A soft
+start ramps the OTA's reference side after power-up, so the output follows a ramp instead of slewing. Every
+device is sg13_hv, and the whole regulator is simulated on transistors with the kit's models.
 
 ## 1. Block diagram
 
@@ -35,9 +37,9 @@ The cells are listed in the table below.
 |---|---|---|
 | schald_bias | spice/schald_bias.sp | Beta multiplier on rhigh (K = 4, 750 kOhm), start-up, EN, RDY, 50 nA outputs IBP and IBN |
 | schald_core | spice/schald_core.sp | schald_ota, schald_buffer, schald_limit, schald_softstart and Cc |
-| schald_ota | spice/schald_ota.sp | PMOS pair with a third input on SS, folded cascode, tail of 100 nA plus 1.4 times the sensed current up to 1.4 uA, N2 clamp |
-| schald_softstart | spice/schald_softstart.sp | SS ramp from RDY (VOUT at 12 V/ms up to 0.9 V, then 4 V/ms), reset while RDY is low, tail boost flag SB below VOUT 0.9 V |
-| schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 4.3 MOhm to VIN, follower M8 with its drain limit, start-up hold, release sink |
+| schald_ota | spice/schald_ota.sp | PMOS pair with a third input on SS, folded cascode, tail of 100 nA plus 1.4 times the sensed current up to 1.4 uA, N2 diode clamp and an active clamp that compares N2 with a replica |
+| schald_softstart | spice/schald_softstart.sp | SS ramp from RDY (VOUT at 13 V/ms up to 0.9 V, then 5 V/ms), reset while RDY is low, tail boost flag SB below VOUT 0.9 V |
+| schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 4.3 MOhm to VIN, follower M8 with its drain limit, low catcher into the sink MG, high catcher push capped at 40 times the sensed current, start-up hold, release sink |
 | schald_limit | spice/schald_limit.sp | Current limit of 2000 VREF / R, one comparator on each sense path, each with its own pull-up on VG |
 | schald_pass | spice/schald_pass.sp | One 8 mm instance, two 1/2000 sense copies and the common-gate stage |
 | schald_divider | spice/schald_divider.sp | 3 MOhm rhigh, 2 um wide, 20 equal units |
@@ -133,7 +135,8 @@ doc/crossings.md.
 ## 4. Verification
 
 The benches are plain ngspice decks in benches/ that share board.inc (the 1 uF capacitor with ESR and 1 nH,
-the 0.1 Ohm and 1 nH supply feed, and the 10 kOhm sources of VREF and EN). No bench drives an inner node of
+the 0.1 Ohm and 1 nH supply feed, the 10 kOhm sources of VREF and EN, and a 1 POhm shunt on every node that
+keeps the power-up transient from stopping near VIN 1 V). No bench drives an inner node of
 the regulator. RDY, the start-up hold and every other inner net run as built.
 
 Every DC and AC bench prints its operating point's VOUT, RDY and bias current, and withholds its figures when
@@ -149,7 +152,7 @@ schald/loopgain.py turns its output into the phase margin. The step, limit, shor
 benches begin with a power-up transient.
 
 The project's own rows stand beside the specification's in signoff/schald.toml: the current limit with the
-output forced from 0 to 1.16 V (30 mismatch samples at each corner), a 10 mOhm short at 1 mA and its
+output forced from 0 to 1.16 V (30 mismatch samples at tt), a 10 mOhm short at 1 mA and its
 recovery, start-up into 60 Ohm with EN rising at steady VIN, the loop from 10 uA to 1 mA at tt with 10
 mismatch samples, and the 1, 3 and 10 mA to 20 mA steps across the region B to C change.
 
