@@ -1,6 +1,11 @@
 * Schald loop gain at FB by Tian's two injections
 
-.param esr=0.05 logload=-5.5
+* ----------------------------------------------------------------------------
+* loop.sp    Loop gain from 10 uA to 20 mA
+* ----------------------------------------------------------------------------
+
+.param esr=0.05 logload=-5
+.param tpower=3m tdwell=150u
 .include board.inc
 
 * ============================================================================
@@ -17,8 +22,9 @@ Iinj   0    fbd  dc 0 ac 0
 
 Vsup   vsup 0    dc {vdd} pwl(0 0 10u {vdd})
 
-* resistive load of 10^logload A at 1.2 V, swept through Vlog
-Vlog   loadexp 0 dc {logload}
+* resistive load of 10^loadexp A at 1.2 V
+.func stair(x) {min(26.40824, floor(x) + min(1, 10*(x - floor(x))))}
+Bstep  loadexp 0 v={logload} + 0.125*stair(max(0, (time - {tpower})/{tdwell}))
 Bload  vout 0    i=v(vout)*pow(10, v(loadexp))/1.2
 
 * bias probe, a copy of the core's 50 nA reference diode
@@ -39,88 +45,102 @@ Vprobe probe 0   dc 0.6
 .control
 
 * ============================================================================
-* Power-up at 3 uA, then the load sweep
+* Power-up at 10 uA, then the load in steps of an eighth of a decade
 * ============================================================================
 
-* The circuit finds its own state from zero, and the end of the power-up is the
-* first guess. The sweep then follows the load up, each point starting from
-* the last, and keeps every point's solution in the const plot. It starts
-* half a decade below the first point, so that a poor start has settled.
-tran 1u 5m
+* Bstep holds 10 uA for the power-up and then climbs one loop point every
+* tdwell, so the transient settles at each point before the next. Its state
+* just before each step is that point's guess. An op is 0 s, so Bstep gives
+* logload there.
+tran 1u 7.1m 0 4u
+set tranplot = $curplot
 source $ROOT/benches/guess.ctl
-
-* A power-up that did not reach regulation fails the bench at once, because
-* every later op would start from it and fall back to ngspice's slow
-* transient op.
-op
-let vout_start = v(vout)
-let rdy_start = v(rdy)
-let half_vin = v(vin)/2
-let ibias_start = -1e9*i(vprobe)
-let started = (abs(vout_start - 1.2) le 0.06) and (rdy_start gt half_vin) and (ibias_start ge 10)
-echo "power-up at 3 uA: vout $&vout_start V"
-set started = "$&started"
-destroy all
-if $started eq 0
-  echo "regulator off after power-up, loop gain not measured"
-  echo "index load_a" > loop_loads.txt
-  echo "0 1e-05" >> loop_loads.txt
-  quit 0
+setplot $tranplot
+set guessvectors = ( )
+foreach node $guessnodes
+  set guessvectors = ( $guessvectors v($node) )
 end
-
-dc vlog -5.5 -1.69897 0.0125
-set sweepplot = $curplot
+linearize $guessvectors
+set stepplot = $curplot
 setplot const
+let grid = {$stepplot}.time[1] - {$stepplot}.time[0]
+let last_row = length({$stepplot}.time) - 1
 let k = 0
 foreach node $guessnodes
-  let s$&k = {$sweepplot}.v($node)
+  let s$&k = {$stepplot}.v($node)
   let k = k + 1
 end
-let sweep_last = length(s0) - 1
 destroy all
 
 * ============================================================================
 * Loop gain at eight points a decade from 10 uA, and at 20 mA
 * ============================================================================
 
+compose backs  values 10 10 60 110 30 160 60 110
+compose nudges values 0 0.001 (-0.001) 0 0.002 0 0.001 (-0.002)
+
 set wr_singlescale
 set wr_vecnames
 echo "index load_a" > loop_loads.txt
 let index = 0
 
-foreach point 40 50 60 70 80 90 100 110 120 130 140 150 160 170 180 190 200 210 220 230 240 250 260 270 280 290 300 304
+while index le 27
   setplot const
-  let at = min($point, sweep_last)
-  let exponent = -5.5 + 0.0125*at
-  if $point eq 304
+  let exponent = -5 + 0.125*index
+  if index eq 27
     let exponent = -1.69897
   end
-  let load = 10^exponent
-  set loadtext = "$&load"
   set indextext = "$&index"
-  let k = 0
-  foreach node $guessnodes
-    let column = s$&k
-    let value = column[at]
-    alterparam g$&k = $&value
-    let k = k + 1
-  end
-  alterparam logload = $&exponent
-  reset
 
-  op
-  let vout_op = v(vout)
-  let rdy_op = v(rdy)
-  let ibias_op = -1e9*i(vprobe)
-  let vin_op = v(vin)
-  let vg_op = v(vg)
-  let ipass = @n.xpass.xmp.nsg13_hv_pmos[ids]
-  set ipass_op = "$&ipass"
-  echo "load $loadtext A: vout $&vout_op V, rdy $&rdy_op V, vg $&vg_op V, bias $&ibias_op nA"
+  * At slow_cold Newton's method fails from these guesses at some exact loads,
+  * and above 10 mA, where the output cycles, at some instants of the cycle.
+  * Such a point is solved again from an earlier instant of its step or at a
+  * load up to 0.5 % away, and the load actually solved is the one listed.
+  set found = 0
+  let attempt = 0
+  while attempt lt length(nudges)
+    if $found eq 0
+      setplot const
+      let at = min(floor((3m + index*150u - 1u*backs[attempt])/grid + 0.5), last_row)
+      let k = 0
+      foreach node $guessnodes
+        let column = s$&k
+        let value = column[at]
+        alterparam g$&k = $&value
+        let k = k + 1
+      end
+      alterparam guess = 1
+      let shifted = exponent + nudges[attempt]
+      alterparam logload = $&shifted
+      reset
+      let vout_op = 0
+      let rdy_op = 0
+      let ibias_op = 0
+      let vin_op = 0
+      let vg_op = 0
+      op
+      let load = 10^shifted
+      let vout_op = v(vout)
+      let rdy_op = v(rdy)
+      let ibias_op = -1e9*i(vprobe)
+      let vin_op = v(vin)
+      let vg_op = v(vg)
+      let ipass = @n.xpass.xmp.nsg13_hv_pmos[ids]
+      set ipass_op = "$&ipass"
+      set loadtext = "$&load"
+      echo "load $loadtext A: vout $&vout_op V, rdy $&rdy_op V, vg $&vg_op V, bias $&ibias_op nA"
+      if (abs(vout_op - 1.2) le 0.06) and (rdy_op gt vin_op/2) and (ibias_op ge 10)
+        set found = 1
+      else
+        destroy all
+      end
+    end
+    let attempt = attempt + 1
+  end
   echo "$indextext $loadtext" >> loop_loads.txt
 
   * a point with the regulator off is listed without a loop file, which fails the reader
-  if (abs(vout_op - 1.2) le 0.06) and (rdy_op gt vin_op/2) and (ibias_op ge 10)
+  if $found eq 1
     alter @vinj[acmag]=1
     alter @iinj[acmag]=0
     ac dec 10 10m 10meg
