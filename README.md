@@ -144,8 +144,10 @@ end point of that transient to Newton's method as `.nodeset` guesses (benches/gu
 the dc bench still starts from guesses on VOUT and the soft start alone. Each ac analysis
 solves its own operating point, so the psrr and loop benches compare its pass current with the checked one
 and withhold the figure when they differ by more than 1%. The loop bench injects by Tian's method at FB at
-28 loads from 10 uA to 20 mA, each starting from the matching point of its own DC load sweep, and
-schald/loopgain.py turns its output into the phase margin. The step, limit, short, start-up and function
+28 loads from 10 uA to 20 mA. Its power-up at 10 uA continues as a transient that steps the load through
+the 28 points, 150 us each, and the state at the end of each step is that point's guess. A point whose op
+is off is solved again from an earlier instant of its step or at a load up to 0.5% away, and the load
+solved is the one listed. schald/loopgain.py turns its output into the phase margin. The step, limit, short, start-up and function
 benches begin with a power-up transient.
 
 The project's own rows stand beside the specification's in signoff/schald.toml: the current limit with the

@@ -240,3 +240,19 @@ cascode's range. The circuit of entry 21 plus the clamp was run with `signoff si
   short_recovery 128 us at slow_cold, 88.5 us at tt, 45.8 us at fast_hot; function 9.67, 22.4 and 23.4 mV;
   phase_margin 44.09 degrees at tt; undershoot 54.9 mV at slow_cold.
 
+
+## 24. Operating points at slow_cold after the power-up
+
+At slow_cold the op from the power-up guesses fell to the bias core's zero-current state in the loop bench
+and in some psrr runs. A scratch deck with `.nodeset` on every net of a settled power-up found the op at 10
+uA, and removing nets from that list showed that only the enable nets (xbias.en_b, xbias.en_buf) were
+needed. Without them Newton's method starts with the power-down clamps on. At 3 uA the output cycles at
+slow_cold (1.7 ms period, 1.197 to 1.201 V), so the loop bench's old 3 uA power-up gave no op. Its DC load
+sweep from 10 uA then left the solution at random loads between 60 and 300 uA, with any step size and with
+`itl2` up to 1000, and ops chained from one load point to the next failed as often. Fix: guess.ctl and
+guess.inc carry the enable nets. The loop bench powers up at 10 uA and steps the load in the same transient,
+and each point's op starts from the end of its step. At slow_cold a few exact loads still fail from good
+guesses while a load 0.23% away converges, and above 10 mA, where the output cycles, the instant of the
+guess matters, so the bench retries both. `signoff sim`: phase_margin 44.1 deg at tt, 48.6 deg at slow_cold
+with ESR 0.01; with ESR 0.1 no op was found at 13.3 and 17.8 mA. psrr_1k at slow_cold now reads 25.8 dB at
+1.6 V and 67.1 dB at 2.0 V.
