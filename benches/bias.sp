@@ -40,4 +40,9 @@ xmpready  vin      rdy         vin         vin         sg13_hv_pmos  w=2u l=2.7u
 .meas tran rdy_v       find v(rdy)                                  at=1.5m
 .meas tran iq_bias_na  find par('(-i(vsupply) - i(vload))*1e9')     at=1.5m
 
+.control
+set num_threads = 1
+run
+.endc
+
 .end

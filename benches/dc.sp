@@ -19,6 +19,7 @@ Vprobe probe 0 dc 0.6
 .nodeset v(vout)=1.2 v(xdut.xcore.ss)={vdd} v(xdut.xcore.sb)=0
 
 .control
+set num_threads = 1
 
 * ============================================================================
 * No-load operating point

@@ -20,6 +20,7 @@ Vprobe probe 0 dc 0.6
 .save v(vout) v(vin) i(vprobe)
 
 .control
+set num_threads = 1
 tran 0.5u 5m
 
 * settled output at each load, 4 ms allowed at no load for the slow light-load loop

@@ -37,6 +37,7 @@ Vprobe probe 0 dc 0.6
 .save v(vout) v(vin) v(xdut.rdy) v(xdut.vg) i(vforce) i(vprobe)
 
 .control
+set num_threads = 1
 tran 0.2u 1025u
 linearize v(vout) v(vin) v(xdut.rdy) v(xdut.vg) i(vforce) i(vprobe)
 let t = time

@@ -43,6 +43,7 @@ Vprobe probe 0   dc 0.6
 .endif
 
 .control
+set num_threads = 1
 
 * ============================================================================
 * Power-up at 10 uA, then the load in steps of an eighth of a decade

@@ -33,6 +33,7 @@ Vprobe probe 0 dc 0.6
 .options method=gear reltol=1e-4
 
 .control
+set num_threads = 1
 set wr_singlescale
 set wr_vecnames
 echo "index load_a" > loop_loads.txt

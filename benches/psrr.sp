@@ -18,6 +18,7 @@ Vprobe probe 0 dc 0.6
 .options method=gear reltol=1e-4
 
 .control
+set num_threads = 1
 * The circuit powers up from a 10 us VIN ramp; its end is Newton's guess.
 tran 1u 5m
 source $ROOT/benches/guess.ctl

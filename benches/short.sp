@@ -24,6 +24,7 @@ Vprobe probe 0 dc 0.6
 .save v(vout) v(vin) v(xdut.rdy) i(vshort) i(vprobe)
 
 .control
+set num_threads = 1
 tran 0.1u 1100u
 linearize v(vout) v(vin) v(xdut.rdy) i(vshort) i(vprobe)
 let t = time

@@ -35,6 +35,7 @@ Rload  vout  0  60
 .save v(vout) v(en0) v(xdut.rdy)
 
 .control
+set num_threads = 1
 tran 0.2u 520u
 linearize v(vout) v(en0) v(xdut.rdy)
 let t = time

@@ -11,6 +11,7 @@ Vsup   vsup  0  pwl(0 0 10u {vdd})
 .save v(vout)
 
 .control
+set num_threads = 1
 tran 0.2u 600u
 linearize v(vout)
 let t = time

@@ -23,6 +23,7 @@ Vprobe probe 0 dc 0.6
 .save v(vout) v(vin) v(xdut.rdy) i(vprobe)
 
 .control
+set num_threads = 1
 tran 0.05u 1350u
 
 * The step starts from power-up, not from an operating point, because at slow_cold
