@@ -291,3 +291,12 @@ guesses while a load 0.23% away converges, and above 10 mA, where the output cyc
 guess matters, so the bench retries both. `signoff sim`: phase_margin 44.1 deg at tt, 48.6 deg at slow_cold
 with ESR 0.01; with ESR 0.1 no op was found at 13.3 and 17.8 mA. psrr_1k at slow_cold now reads 25.8 dB at
 1.6 V and 67.1 dB at 2.0 V.
+
+## 28. Start-up into 60 Ohm at slow_cold
+
+With the class-AB gate drive and the MG fix, start-up into 60 Ohm with EN rising at steady VIN took 301 us at
+slow_cold against 300 us (`signoff sim`, schematic; 498.8 us before the MG fix). During the fast part of the
+ramp the load and Cout's charging current together reach the slow_cold limit (31 to 41 mA), so that part
+cannot be sped up. Fix: the slow part of the ramp, after SB falls, runs at 30 nA instead of 25 nA, 5 V/ms at
+VOUT. startup_into_load read 278.6, 156 and 95.6 us at slow_cold, tt and fast_hot, startup_peak stayed at
+most 1.2157 V, and function_typical at tt rose from 9.67 to 10.6 mV.
