@@ -133,7 +133,7 @@ stands.
 
 The first circuit was run through its own benches at tt and its netlists were read. The findings M1 to M6 are
 listed in the following table. The covering runs are the CI sign-off run named in the README (commit
-af68da6, schematic) unless the row says otherwise.
+f974210, schematic) unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -147,25 +147,26 @@ af68da6, schematic) unless the row says otherwise.
    * - M1
      - tt, 1.4 V, 20 mA, mismatch: VOUT 1.14 to 1.15 V, one sample 0.92 V; slow_cold loses regulation above 2.4 mA
      - blocks accuracy_low, undershoot, settling_rise, psrr_1k, function
-     - class-AB gate drive with a low catcher into MG and a high catcher push. A first cut regulates to 20 mA
-       at slow_cold in a scratch transient but misses function_typical at tt (doc/failures.md, entries 13 to
-       15). On top of the soft start it meets function at every corner in `signoff sim` runs, but misses
-       short_recovery at slow_cold (357.3 us, entry 21), so it is not in the regulator
-     - open: function at slow_cold 153.8 mV, undershoot at slow_cold 182.4 mV (CI run of 2952928)
+     - class-AB gate drive with a low catcher into MG (gain 80, its enable switch in MG's source) and a high
+       catcher push, and an active N2 clamp for the recovery after a short (doc/failures.md, entries 13 to 16,
+       21, 23 and 24)
+     - CI run of f974210: function 9.4 mV at slow_cold, undershoot at most 42.3 mV, settling_rise at most
+       15.5 us; the accuracy rows are still not measured (open)
    * - M2
      - iq, loop, psrr and dc tie RDY to VIN with a source
      - blocks every DC and AC figure
      - no bench drives an inner node; the iq, psrr and loop benches take their first guesses from the end
        of a 5 ms power-up (benches/guess.inc, guess.ctl), the loop bench then from its own load sweep, and
        the step, limit, short and start-up benches begin with a power-up transient
-     - every bench, run as built; in the CI run of 2952928 the no-load operating point at slow_cold is off
-       in the loop and some psrr runs, and the dc bench finds no no-load point at any corner (open)
+     - every bench, run as built. With guesses on the enable nets as well, the loop bench finds every load
+       point at every corner in the CI run of f974210; the psrr bench's op at slow_cold and 1.6 V and the dc
+       bench's no-load op are still off (open)
    * - M3
      - loop at tt: false operating points at 133 and 178 uA (VOUT 1.486 V)
      - blocks phase_margin
      - every load point is judged on VOUT, RDY and bias, and each ac is checked against its own operating
        point
-     - loop at tt, all 28 points on (44.5 degrees at ESR 0.01 in a `signoff sim` run); not measured in CI (open)
+     - phase_margin in the CI run of f974210: 44.09 to 48.64 degrees over the three corners
    * - M4
      - README figures that the landed commit did not give
      - misleads the user
@@ -175,7 +176,8 @@ af68da6, schematic) unless the row says otherwise.
      - one sample of 30 at tt held VOUT at 0.92 to 1.08 V at 20 mA; limit devices of 1 to 2 um2
      - blocks accuracy_low, function
      - limit from VREF across rhigh with 16 to 40 um2 matched devices, on both sense paths
-     - short rows at every corner; ilim rows at tt in CI, slow_cold open (gate drive, M1)
+     - short rows at every corner; ilim rows at tt in CI (45.5 to 53.8 mA); `signoff sim` gave 31.2 to 40.8 mA
+       at slow_cold and 67.3 to 78.8 mA at fast_hot, not yet in CI (open)
    * - M6
      - CI took 73 minutes
      - blocks CI
@@ -203,7 +205,7 @@ The findings R15 to R18 are listed in the following table, with the same coverin
      - blocks accuracy_low, function
      - the low catcher's current takes over the follower bias diode's current (12 times). In the first cut
        without it VOUT fell to 1.177 V at 20 mA, and with it 1.191 to 1.194 V (scratch transient)
-     - open with M1
+     - function in the CI run of f974210 (9.4 mV at slow_cold); accuracy_low not measured (open)
    * - R16
      - the decks withheld figures beyond 1 %, so working but inaccurate samples were not measured
      - blocks phase_margin, psrr_1k, accuracy rows
@@ -230,4 +232,6 @@ leaving the charge there: a soft start on the OTA's reference side makes FB foll
 never slews and N2 stays at its working point (spice/schald_softstart.sp, doc/failures.md entry 20). The
 covering run is the CI sign-off run of commit 2952928 (schematic): startup_time 140, 196.2 and 251.2 us at
 fast_hot, tt and slow_cold, startup_peak at most 1.217 V, function_typical 10.17 mV. After a short the
-soft start does not act, and the recovery still waits for N2 to drain (278.8 us at slow_cold).
+soft start does not act; the active N2 clamp (entry 23) takes Cc's current instead, and the recovery at
+slow_cold is 128.7 us in the CI run of f974210, where startup_time reads at most 240.4 us and
+startup_into_load at most 278.6 us.

@@ -47,56 +47,59 @@ The cells are listed in the table below.
 ## 2. Results
 
 The table below is copied from the table of the CI sign-off run (`.ci/run` on a clean clone of commit
-2952928 with an empty HOME, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every
+f974210 with an empty HOME, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every
 figure comes from the schematic (transistors with estimated wire loads, no layout). Worst is the worst value
 over the corners, ESR values, supplies and samples of the row, and a row that is not measured gives no
-figure. The whole of `.ci/run` took 1473 s, the configuration 1470 s, and the run ended SIGNOFF OPEN. A
-second clean-clone run on commit e534c4f, which changes only the README, doc, pending and the hand-off
-script, took 1478 s and gave the same table, as did a third on commit fd66b7d (two tidied lines in
-benches/guess.ctl and the hand-off script), which took 1572 s. The
-rows of the current limit ran their 30 samples at tt only. Every row that is not met stands in
-signoff/pending with its best figure and reason.
+figure. The whole of `.ci/run` took 1280 s (21 min 20 s), the configuration 1276 s, and the run ended
+SIGNOFF OPEN. The rows of the current limit ran their 30 samples at tt only. Every row that is not met
+stands in signoff/pending with its best figure and reason. The commits after f974210 change only the
+README and doc/.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| No-load ground current, bias and divider included | at most 2.5 | 1.5328 | uA | tt | 1.5328 | 1.5328 | met on the schematic |
-| Phase margin, worst load from 10 uA to 20 mA | at least 40 |  | deg |  |  |  | not measured |
-| Undershoot, load 1 mA to 20 mA in 1 us | at most 80 | 182.42 | mV | slow_cold esr=0.01 | 37.957 | 182.42 | missed on the schematic |
-| Overshoot, load 20 mA to 1 mA in 1 us | at most 80 | 24.857 | mV | fast_hot esr=0.01 | 6.0854 | 24.857 | met on the schematic |
-| Settling within 1 percent after the rising load step | at most 30 | 88.1 | us | slow_cold esr=0.01 | 5.2 | 88.1 | missed on the schematic |
-| Settling within 1 percent after the falling load step | at most 30 | 40.8 | us | slow_cold esr=0.1 | 33.85 | 40.8 | missed on the schematic |
+| No-load ground current, bias and divider included | at most 2.5 | 1.6165 | uA | tt | 1.6165 | 1.6165 | met on the schematic |
+| Phase margin, worst load from 10 uA to 20 mA | at least 40 | 44.087 | deg | tt esr=0.01 | 44.087 | 48.635 | met on the schematic |
+| Undershoot, load 1 mA to 20 mA in 1 us | at most 80 | 42.252 | mV | fast_hot esr=0.1 | 34.415 | 42.252 | met on the schematic |
+| Overshoot, load 20 mA to 1 mA in 1 us | at most 80 | 23.685 | mV | fast_hot esr=0.01 | 19.381 | 23.685 | met on the schematic |
+| Settling within 1 percent after the rising load step | at most 30 | 15.5 | us | slow_cold esr=0.01 | 5.4 | 15.5 | met on the schematic |
+| Settling within 1 percent after the falling load step | at most 30 | 37.4 | us | fast_hot esr=0.01 | 21.4 | 37.4 | missed on the schematic |
 | PSRR at 1 kHz, 10 mA load, VIN 1.6 V and 2.0 V | at least 50 |  | dB |  |  |  | not measured |
 | Lowest output over line and load, mean less 3 sigma of mismatch | at least 1.164 |  | V |  |  |  | not measured |
 | Highest output over line and load, mean plus 3 sigma of mismatch | at most 1.236 |  | V |  |  |  | not measured |
-| Time until the output stays within 1 percent | at most 300 | 251.2 | us | slow_cold vdd=1.8 | 140 | 251.2 | met on the schematic |
-| Highest output during start-up | at most 1.26 | 1.217 | V | fast_hot vdd=1.8 | 1.2075 | 1.217 | met on the schematic |
+| Time until the output stays within 1 percent | at most 300 | 240.4 | us | slow_cold vdd=1.8 | 123.6 | 240.4 | met on the schematic |
+| Highest output during start-up | at most 1.26 | 1.2157 | V | fast_hot vdd=1.8 | 1.2087 | 1.2157 | met on the schematic |
 | Bias output current after a 1 ms VIN ramp, the cell starting on its own | at least 10 | 33.894 | nA | slow_cold | 33.894 | 85.448 | met on the schematic |
-| Largest output error at 0, 1 and 20 mA after power-up, typical corner | at most 12 | 10.174 | mV | tt | 10.174 | 10.174 | met on the schematic |
-| Largest output error at 0, 1 and 20 mA after power-up | at most 36 | 153.82 | mV | slow_cold | 10.174 | 153.82 | missed on the schematic |
+| Largest output error at 0, 1 and 20 mA after power-up, typical corner | at most 12 | 10.603 | mV | tt | 10.603 | 10.603 | met on the schematic |
+| Largest output error at 0, 1 and 20 mA after power-up | at most 36 | 24.015 | mV | fast_hot | 9.437 | 24.015 | met on the schematic |
 | Model phase margin at 10 mA less the transistors', absolute | at most 6 |  | deg |  |  |  | not measured |
-| Undershoot, load 10 uA to 20 mA in 1 us | at most 150 | 451.85 | mV | slow_cold esr=0.01 iload_low=1e-05 | 70.369 | 451.85 | missed on the schematic (stretch) |
+| Undershoot, load 10 uA to 20 mA in 1 us | at most 150 | 89.832 | mV | slow_cold esr=0.01 iload_low=1e-05 | 64.556 | 89.832 | met on the schematic (stretch) |
 | PSRR at 1 MHz, 10 mA load | at least 35 |  | dB |  |  |  | not measured (stretch) |
-| Lowest limited current, output forced from 0 to 1.16 V | at least 26 | 45.17 | mA | tt sample 3 | 45.17 | 50.169 | met on the schematic |
-| Highest limited current, output forced from 0 to 1.16 V | at most 100 | 52.811 | mA | tt sample 28 | 47.507 | 52.811 | met on the schematic |
-| Settled current into a 10 mOhm short | at least 26 | 38.331 | mA | slow_cold | 38.331 | 74.503 | met on the schematic |
-| Settled current into a 10 mOhm short | at most 100 | 74.503 | mA | fast_hot | 38.331 | 74.503 | met on the schematic |
-| Time from the end of a 100 us short until the output stays within 1 percent | at most 300 | 278.8 | us | slow_cold | 42.9 | 278.8 | met on the schematic |
-| EN rising at steady VIN into 60 Ohm, time until VOUT stays within 1.188 to 1.212 V | at most 300 | 500 | us | slow_cold | 104.8 | 500 | missed on the schematic |
+| Lowest limited current, output forced from 0 to 1.16 V | at least 26 | 45.48 | mA | tt sample 26 | 45.48 | 51.145 | met on the schematic |
+| Highest limited current, output forced from 0 to 1.16 V | at most 100 | 53.815 | mA | tt sample 29 | 47.773 | 53.815 | met on the schematic |
+| Settled current into a 10 mOhm short | at least 26 | 38.352 | mA | slow_cold | 38.352 | 74.484 | met on the schematic |
+| Settled current into a 10 mOhm short | at most 100 | 74.484 | mA | fast_hot | 38.352 | 74.484 | met on the schematic |
+| Time from the end of a 100 us short until the output stays within 1 percent | at most 300 | 128.7 | us | slow_cold | 45.6 | 128.7 | met on the schematic |
+| EN rising at steady VIN into 60 Ohm, time until VOUT stays within 1.188 to 1.212 V | at most 300 | 278.6 | us | slow_cold | 95.6 | 278.6 | met on the schematic |
 | Phase margin from 10 uA to 1 mA in every mismatch sample, offset between the OTA's two outputs | at least 40 |  | deg |  |  |  | not measured |
-| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.6 and 1.8 V, regions B and C | at most 80 | 48.198 | mV | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 6.7105 | 48.198 | met on the schematic |
-| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.4 V, regions B and C | at most 80 | 68.581 | mV | tt esr=0.1 iload_low=0.001 vdd=1.4 | 59.799 | 68.581 | met on the schematic |
-| Settling within 1 percent after the rising step, VIN 1.6 and 1.8 V | at most 30 | 15.4 | us | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 0 | 15.4 | met on the schematic |
-| Settling within 1 percent after the rising step, VIN 1.4 V | at most 30 | 11.15 | us | tt esr=0.1 iload_low=0.01 vdd=1.4 | 4.4 | 11.15 | met on the schematic |
+| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.6 and 1.8 V, regions B and C | at most 80 | 39.799 | mV | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 6.6062 | 39.799 | met on the schematic |
+| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.4 V, regions B and C | at most 80 | 42.737 | mV | tt esr=0.1 iload_low=0.001 vdd=1.4 | 7.8014 | 42.737 | met on the schematic |
+| Settling within 1 percent after the rising step, VIN 1.6 and 1.8 V | at most 30 | 9.3 | us | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 0 | 9.3 | met on the schematic |
+| Settling within 1 percent after the rising step, VIN 1.4 V | at most 30 | 9.2 | us | tt esr=0.1 iload_low=0.001 vdd=1.4 | 0 | 9.2 | met on the schematic |
 
-The soft start brings the start-up time under 300 us at every corner (251.2 us at slow_cold); before it,
-tt took 468.4 us. The no-load error at tt after power-up rose from 6.72 to 10.17 mV, since VOUT now comes
-from a ramp that ends slightly above the no-load operating point rather than creeping up from below.
+The soft start brings the start-up time under 300 us at every corner (240.4 us at slow_cold); before it,
+tt took 468.4 us. The class-AB gate drive takes the gate below the follower's floor in region C: the step
+from 1 to 20 mA at slow_cold and 1.4 V, which undershot by 182.4 mV with the follower and second output
+alone (CI run of 2952928), now undershoots by at most 42.3 mV at any corner, and function at slow_cold went from 153.8 to 9.4 mV.
+An active clamp on N2 takes Cc's current after a short, so the recovery at slow_cold is 128.7 us
+(doc/failures.md, entries 21, 23 and 24).
 
-The class-AB gate drive of the plan is not in this circuit. On top of the soft start it met function at
-every corner and undershoot at slow_cold in `signoff sim` runs of the circuit on branch classab-softstart
-(schematic), but its short recovery at slow_cold took
-357.3 us against 300 us, so the gate drive is still the follower and second output alone
-(doc/failures.md, entries 13 to 16 and 21).
+Still missed: settling_fall at tt and fast_hot (37.4 us at fast_hot in this run), because the gate drive holds a 470 kHz
+cycle at 1 mA (entry 26); psrr_1k, where the operating point at slow_cold and 1.6 V lands on the bias core's
+zero-current state; and the accuracy rows, whose dc bench skips its sweeps. A rewrite of the dc bench on
+branch h-dc finds every point in the nominal runs, but at fast_hot the no-load output sits at 1.242 V, above
+the 1.236 V limit, because the pass leaks more at no load than the divider draws. In this run signoff noted
+that some operating points of the loop, psrr, dc and startload benches converged only by ngspice's transient
+fallback.
 
 ### 2.1 Hand-off
 
