@@ -53,7 +53,7 @@ over the corners, ESR values, supplies and samples of the row, and a row that is
 figure. The whole of `.ci/run` took 1280 s (21 min 20 s), the configuration 1276 s, and the run ended
 SIGNOFF OPEN. The rows of the current limit ran their 30 samples at tt only. Every row that is not met
 stands in signoff/pending with its best figure and reason. The commits after f974210 change only the
-README and doc/.
+README, doc/ and the reason text of one row in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
