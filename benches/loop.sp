@@ -53,6 +53,8 @@ set num_threads = 1
 * tdwell, so the transient settles at each point before the next. Its state
 * just before each step is that point's guess. An op is 0 s, so Bstep gives
 * logload there.
+* 7.1m is the staircase's end, and 3m and 150u in the loop below are tpower
+* and tdwell; change them together.
 tran 1u 7.1m 0 4u
 set tranplot = $curplot
 source $ROOT/benches/guess.ctl

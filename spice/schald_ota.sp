@@ -78,6 +78,6 @@ xmqb   CLD  NREF QT   QT   sg13_hv_pmos w=4u   l=1u  ; matched to xmqa; its offs
 xmqd   QD   QD   VSS  VSS  sg13_hv_nmos w=1u   l=2u  ; mirror diode
 xmqo   CLD  QD   VSS  VSS  sg13_hv_nmos w=1u   l=2u  ; holds CLD at VSS while N2 is below NREF, so the sink is off
 xmdc   N2   CLD  DCS  VSS  sg13_hv_nmos w=1u   l=1u  ; sink, several uA with CLD high
-xmdcs  DCS  CLD  VSS  VSS  sg13_hv_nmos w=1u   l=1u  ; stacked, so the sink leaks nothing measurable at rest
+xmdcs  DCS  CLD  VSS  VSS  sg13_hv_nmos w=1u   l=1u  ; stacked with xmdc; a few uA is all Cc's current needs
 
 .ends schald_ota

@@ -87,19 +87,19 @@ README, doc/ and the reason text of one row in signoff/pending.
 | Settling within 1 percent after the rising step, VIN 1.4 V | at most 30 | 9.2 | us | tt esr=0.1 iload_low=0.001 vdd=1.4 | 0 | 9.2 | met on the schematic |
 
 The soft start brings the start-up time under 300 us at every corner (240.4 us at slow_cold); before it,
-tt took 468.4 us. The class-AB gate drive takes the gate below the follower's floor in region C: the step
-from 1 to 20 mA at slow_cold and 1.4 V, which undershot by 182.4 mV with the follower and second output
-alone (CI run of 2952928), now undershoots by at most 42.3 mV at any corner, and function at slow_cold went from 153.8 to 9.4 mV.
-An active clamp on N2 takes Cc's current after a short, so the recovery at slow_cold is 128.7 us
-(doc/failures.md, entries 21, 23 and 24).
+tt took 468.4 us (CI run of af68da6, schematic). The class-AB gate drive takes the gate below the
+follower's floor in region C: the step from 1 to 20 mA at slow_cold and 1.4 V, which undershot by 182.4 mV
+with the follower and second output alone (CI run of 2952928, schematic), now undershoots by at most
+42.3 mV at any corner, and function at slow_cold went from 153.8 to 9.4 mV. An active clamp on N2 takes Cc's
+current after a short, so the recovery at slow_cold is 128.7 us (doc/failures.md, entries 21, 23 and 24).
 
-Still missed: settling_fall at tt and fast_hot (37.4 us at fast_hot in this run), because the gate drive holds a 470 kHz
-cycle at 1 mA (entry 26); psrr_1k, where the operating point at slow_cold and 1.6 V lands on the bias core's
-zero-current state; and the accuracy rows, whose dc bench skips its sweeps. A rewrite of the dc bench on
-branch h-dc finds every point in the nominal runs, but at fast_hot the no-load output sits at 1.242 V, above
-the 1.236 V limit, because the pass leaks more at no load than the divider draws. In this run signoff noted
-that some operating points of the loop, psrr, dc and startload benches converged only by ngspice's transient
-fallback.
+Still missed: settling_fall at tt and fast_hot (37.4 us at fast_hot in this run), because the gate drive
+holds a 470 kHz cycle at 1 mA (entry 26); psrr_1k, where the operating point at slow_cold and 1.6 V lands on
+the bias core's zero-current state; and the accuracy rows, whose dc bench skips its sweeps. A rewrite of the
+dc bench on branch h-dc finds every point in the nominal runs, but at fast_hot the no-load output sits at
+1.242 V (`signoff sim` on that branch, schematic), above the 1.236 V limit, because the pass leaks more at
+no load than the divider draws. In this run signoff noted that some operating points of the loop, psrr, dc
+and startload benches converged only by ngspice's transient fallback.
 
 ### 2.1 Hand-off
 
@@ -153,8 +153,8 @@ and withhold the figure when they differ by more than 1%. The loop bench injects
 28 loads from 10 uA to 20 mA. Its power-up at 10 uA continues as a transient that steps the load through
 the 28 points, 150 us each, and the state at the end of each step is that point's guess. A point whose op
 is off is solved again from an earlier instant of its step or at a load up to 0.5% away, and the load
-solved is the one listed. schald/loopgain.py turns its output into the phase margin. The step, limit, short, start-up and function
-benches begin with a power-up transient.
+solved is the one listed. schald/loopgain.py turns its output into the phase margin. The step, limit,
+short, start-up and function benches begin with a power-up transient.
 
 The project's own rows stand beside the specification's in signoff/schald.toml: the current limit with the
 output forced from 0 to 1.16 V (30 mismatch samples at tt), a 10 mOhm short at 1 mA and its
