@@ -52,8 +52,9 @@ figure comes from the schematic (transistors with estimated wire loads, no layou
 over the corners, ESR values, supplies and samples of the row, and a row that is not measured gives no
 figure. The whole of `.ci/run` took 1280 s (21 min 20 s), the configuration 1276 s, and the run ended
 SIGNOFF OPEN. The rows of the current limit ran their 30 samples at tt only. Every row that is not met
-stands in signoff/pending with its best figure and reason. The commits after f974210 change only the
-README, doc/ and the reason text of one row in signoff/pending.
+stands in signoff/pending with its best figure and reason. A second clean-clone run on commit 55a6920
+(README, doc/, one pending reason and comments in spice/schald_ota.sp and benches/loop.sp changed) took
+1297 s, the configuration 1293 s, ended SIGNOFF OPEN with exit 0 and gave the same table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
