@@ -4,16 +4,18 @@
 
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := iq loop step psrr dc startup bias function
+BENCHES := iq loop step psrr dc quiet startup bias function
 CORNER  ?= tt
 
 .PHONY: sim test pytest signoff pending tables handoff
 
-# regulator benches at one corner, figures printed
+# regulator benches at one corner, figures printed; a miss fails at the end
 sim:
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/schald.toml $$bench --corner $(CORNER) || exit 1; \
-	done
+	@missed=""; \
+	for bench in $(BENCHES); do \
+	  signoff sim signoff/schald.toml $$bench --corner $(CORNER) || missed="$$missed $$bench"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "== missed or not run at $(CORNER):$$missed"; exit 1; fi
 
 # unit tests, whole sign-off, open items
 test: pytest signoff pending
@@ -46,7 +48,7 @@ handoff:
 # Long runs outside CI, results recorded in doc/crossings.md
 # ============================================================================
 
-.PHONY: crossings regionbc
+.PHONY: crossings regionbc quiet-samples
 
 # shortest benches at ss 0 C 2.0 V, ff 70 C 1.4 V and passives against transistors
 crossings:
@@ -58,3 +60,15 @@ regionbc:
 	signoff sim signoff/schald.toml loopbc --corner tt --at vdd=1.4 --out build/regionbc/loop_tt
 	signoff sim signoff/schald.toml step --corner slow_cold --out build/regionbc/step_slow_cold
 	signoff sim signoff/schald.toml step --corner tt --out build/regionbc/step_tt
+
+# light-load quiet points on 10 mismatch samples at tt and slow_cold
+QUIET_SAMPLES := build/quiet_samples/quiet_samples.toml
+quiet-samples:
+	@mkdir -p $(dir $(QUIET_SAMPLES))
+	@printf '%s\n' 'include = "signoff/schald.toml"' '' \
+	  '[[bench]]' 'name = "quiet_light"' 'deck = "benches/quiet.sp"' '' '[[spec]]' \
+	  'name    = "no_cycle_samples"' 'figure  = "quiet_light.vg_ripple_mv"' 'max     = 5' 'unit    = "mV"' \
+	  'about   = "Gate ripple at no load and 10 uA, mismatch samples"' 'samples = 10' \
+	  'corners = ["tt", "slow_cold"]' 'reason  = "a few nanoamperes of mismatch decide which device holds N1 at light load"' \
+	  'at      = {iq_load = [0, 1e-5]}' > $(QUIET_SAMPLES)
+	signoff sim $(QUIET_SAMPLES) quiet_light --out build/quiet_samples/run

@@ -18,6 +18,8 @@ Vref   vref0  0      dc 0.6
 Rref   vref0  vref   10k
 Ren    vsup   en     10k
 
-* 1 POhm from every node to ground. Without it the transient can stop with
-* timestep too small near VIN 1 V of the power-up ramp; it adds under 1 pA.
-.options rshunt=1e15
+* 1 POhm and 1 fF from every node to ground. Without them the transient can
+* stop with timestep too small near VIN 1 V of the power-up ramp, where the
+* bias cell's kick node floats; they add under 1 pA and far less than the
+* wiring's own capacitance.
+.options rshunt=1e15 cshunt=1e-15

@@ -300,3 +300,38 @@ ramp the load and Cout's charging current together reach the slow_cold limit (31
 cannot be sped up. Fix: the slow part of the ramp, after SB falls, runs at 30 nA instead of 25 nA, 5 V/ms at
 VOUT. startup_into_load read 278.6, 156 and 95.6 us at slow_cold, tt and fast_hot, startup_peak stayed at
 most 1.2157 V, and function_typical at tt rose from 9.67 to 10.6 mV.
+
+## 29. Quiet bench power-up stopped at 5.3 us
+
+The first quiet bench stopped with 'timestep too small, trouble with node vout' at 5.34 us of the VIN ramp at
+3 uA and tt (`signoff sim`, schematic), and ran through with other step limits. The raw data showed the bias
+cell's kick node (between the limiter and the kick device, both off while VIN is below one threshold) at
+-2.74 V a few steps before the stop. Cause: a node with no conductance but the 1 POhm shunt, which Newton's
+method cannot place. Fix: board.inc adds `cshunt=1e-15`, 1 fF from every node to ground; with it, or with 0.1
+and 10 fF, the same deck ran through.
+
+## 30. Sensed current low-passed at the tail, relaxation at 1 mA
+
+With the sensed current low-passed at xmsa's gate (3.4 MOhm rhigh and 10 pF, about 5 kHz), the 130 kHz cycle
+at 100 uA (VG 101 mV peak to peak at tt before) settled to under 0.3 mV, but the function bench at tt read
+39.9 mV: after the step from no load to 1 mA a 90 us relaxation ran at constant load, VOUT 1.18 to 1.28 V
+(`signoff sim` and a scratch transient, schematic). In each turn N1 fell onto the low clamp, MG pulled VG
+from 1.41 to 0.77 V within 6 us, VOUT overshot, the gate went to 1.75 V with MP off, and VOUT fell back at
+the load's 1 mV/us. M8 could not bring VG down on the way back, because its drain limit is 40 times the
+sensed current, which is zero while MP is off, so the catcher had to take the gate every time. Without the
+low-pass, the tail's fast step into N1 on a surge of the sensed current had ended the catcher's pull before
+it overshot, which is the same path that holds the 470 kHz cycle.
+
+## 31. Half the PL side's folding sink delayed instead
+
+Keeping the tail fast, half of the PL side's folding sink was driven through a 1 MOhm, 5 pF RC (5 us, about
+Cc/gm(xmc2) at 1 mA), so that a tail step stays common-mode at N1. The function bench at tt read 70.6 mV and
+VOUT sat at 1.26 V at 1 mA, because the second output's push follows the PL side and its sink did not; with
+the sink and the release detector moved onto the delayed replica too, function read 63.1 mV and the gate
+relaxed with 1.15 V peak to peak at 1 mA (tt, `signoff sim`, schematic). Cause: as in entry 30, nothing
+ended the catcher's pull once the tail's step no longer reached N1.
+
+## 32. Lower catcher gain against the relaxation
+
+On top of the low-pass of entry 30, MG at 4 units instead of 8 and xmlst at 6 um instead of 12 (k_eff about
+70) left the relaxation: function 28.7 mV at tt (`signoff sim`, schematic).
