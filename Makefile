@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := iq loop step psrr dc startup bias function
 CORNER  ?= tt
 
-.PHONY: sim test pytest signoff pending tables handoff
+.PHONY: sim test pytest signoff pending tables handoff innerloops
 
 # regulator benches at one corner, figures printed
 sim:
@@ -41,6 +41,11 @@ tables:
 # which device holds the gate across the load sweep
 handoff:
 	$(PYTHON) scripts/handoff.py
+
+# each inner loop at its own break (LOADS=10u,1m and LOOPS=adaptive_tail select)
+innerloops:
+	$(PYTHON) scripts/innerloops.py --corner $(CORNER) \
+	  $(if $(LOADS),--loads $(LOADS)) $(if $(LOOPS),--loops $(LOOPS))
 
 # ============================================================================
 # Long runs outside CI, results recorded in doc/crossings.md
