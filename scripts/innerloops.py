@@ -44,6 +44,8 @@ LOOPS = [
     ("limit_a",        "schald_limit.sp",  "xmua",  "g"),
     ("limit_b",        "schald_limit.sp",  "xmub",  "g"),
     ("n2_clamp",       "schald_ota.sp",    "xmdc",  "g"),
+    # the main loop at the pair's FB gate, a cross-check on the loop bench
+    ("main_fb",        "schald_ota.sp",    "xm1",   "g"),
 ]
 
 LOADS = {
@@ -85,6 +87,11 @@ TOP = [
 POINTS_PER_DECADE = 40
 START_HZ = 1.0
 STOP_HZ = 100e6
+
+# The dc loop gain is read at 1 uHz, where every capacitor of the circuit and
+# the board is open against gmin and the resistors.
+DC_HZ = 1e-6
+PASS_CURRENT = "@n.xpass.xmp.nsg13_hv_pmos[ids]"
 MAX_JOBS = 3
 
 # Near VIN 1 V of the ramp the power-up can stop with timestep too small, and a
@@ -406,11 +413,35 @@ def powerup(attempts):
     return "\n".join(lines)
 
 
+def injections(cut, sweep, first_plot, file_name, label):
+    """Runs V and I of Tian's method, written once the op is checked."""
+    lines = []
+    for name, vsource, isource in (("v", 1, 0), ("i", 0, 1)):
+        lines += [
+            f"  alter @{cut.vsource}[acmag]={vsource}",
+            f"  alter @{cut.isource}[acmag]={isource}",
+            f"  ac {sweep}",
+            f"  let ipass = {PASS_CURRENT}",
+            f'  set ipass_{name} = "$&ipass"',
+        ]
+    lines += [
+        "  let drift = abs(($ipass_v) - ($ipass_op)) + abs(($ipass_i) - ($ipass_op))",
+        "  if drift le 0.01*abs($ipass_op) + 1n",
+        f"    wrdata {file_name} {first_plot}.v({cut.driving}) {first_plot}.i({cut.vsource}) "
+        f"v({cut.driving}) i({cut.vsource})",
+        f'    echo "{label} written"',
+        "  else",
+        f'    echo "{label} operating point differs from the op (pass current $ipass_op, '
+        '$ipass_v, $ipass_i A)"',
+        "  end",
+    ]
+    return "\n".join(lines)
+
+
 def deck(corner, cut, load_tag, folder):
     load = LOADS[load_tag]
     includes = "\n".join(f".include {name}" for name in top_files(folder, cut.netlists))
     backs = " ".join(str(value) for value in BACKS_US)
-    ipass = "@n.xpass.xmp.nsg13_hv_pmos[ids]"
     low = VOUT_NOMINAL * (1 - VOUT_WINDOW)
     high = VOUT_NOMINAL * (1 + VOUT_WINDOW)
     return f"""* Schald inner loop {cut.loop} at {corner}, load {load:.6g} A
@@ -521,31 +552,16 @@ end
 * Tian's two injections at the break
 * ============================================================================
 
-if $found eq 1
-  let ipass = {ipass}
-  set ipass_op = "$&ipass"
-  alter @{cut.vsource}[acmag]=1
-  alter @{cut.isource}[acmag]=0
-  ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}
-  let ipass = {ipass}
-  set ipass_v = "$&ipass"
-  alter @{cut.vsource}[acmag]=0
-  alter @{cut.isource}[acmag]=1
-  ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}
-  let ipass = {ipass}
-  set ipass_i = "$&ipass"
+* Each ac solves its own op. One that lands elsewhere than the checked op
+* would give the loop of another state, so the pass current must agree.
 
-  * Each ac solves its own op. One that lands elsewhere than the checked op
-  * would give the loop of another state, so the pass current must agree.
-  let drift = abs(($ipass_v) - ($ipass_op)) + abs(($ipass_i) - ($ipass_op))
-  if drift le 0.01*abs($ipass_op) + 1n
-    set wr_singlescale
-    set wr_vecnames
-    wrdata loop_{load_tag}.txt ac1.v({cut.driving}) ac1.i({cut.vsource}) v({cut.driving}) i({cut.vsource})
-    echo "ac written"
-  else
-    echo "ac operating point differs from the op (pass current $ipass_op, $ipass_v, $ipass_i A)"
-  end
+if $found eq 1
+  let ipass = {PASS_CURRENT}
+  set ipass_op = "$&ipass"
+  set wr_singlescale
+  set wr_vecnames
+{injections(cut, f"dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}", "ac1", f"loop_{load_tag}.txt", "ac")}
+{injections(cut, f"dec 1 {DC_HZ:g} {DC_HZ * 10:g}", "ac3", f"dc_{load_tag}.txt", "dc")}
 else
   echo "regulator off at every attempt"
 end
@@ -575,6 +591,7 @@ class Point:
     peak_gain: complex = 0j
     crossings: list = field(default_factory=list)
     always_above: bool = False
+    below_sweep: bool = False
 
 
 def read_op(log):
@@ -608,8 +625,8 @@ def check_sweep(path, frequency):
             f"{path}: {len(frequency)} points, fewer than 20 a decade")
 
 
-def measure(frequency, gain):
-    """DC gain, peak and unity crossings of a return ratio T(f)."""
+def measure(frequency, gain, dc_gain):
+    """Peak and unity crossings of a return ratio T(f), with its dc value."""
     magnitude = np.abs(gain)
     peak = int(np.argmax(magnitude))
     crossings, _ = loopgain.unity_crossings(frequency, gain)
@@ -618,18 +635,35 @@ def measure(frequency, gain):
         k = int(np.searchsorted(frequency, crossing.frequency_hz)) - 1
         rising.append(bool(magnitude[max(k, 0)] < 1.0))
     return {
-        "dc_gain": complex(gain[0]),
+        "dc_gain": complex(dc_gain),
         "peak_db": float(20 * np.log10(magnitude[peak])),
         "peak_hz": float(frequency[peak]),
         "peak_gain": complex(gain[peak]),
         "crossings": list(zip(crossings, rising)),
         "always_above": bool(not crossings and magnitude[0] >= 1.0),
+        "below_sweep": bool((abs(dc_gain) >= 1.0) != (magnitude[0] >= 1.0)),
     }
+
+
+def read_gain(path, check):
+    frequency, vv, iv, vi, ii = loopgain.read_loop(path)
+    check(path, frequency)
+    try:
+        return frequency, loopgain.loop_gain(vv, iv, vi, ii)
+    except loopgain.LoopDataError as error:
+        raise loopgain.LoopDataError(f"{path}: {error}") from None
+
+
+def check_dc(path, frequency):
+    if abs(frequency[0] / DC_HZ - 1) > 1e-6:
+        raise loopgain.LoopDataError(
+            f"{path}: first point at {frequency[0]:.6g} Hz, expected {DC_HZ:g}")
 
 
 def analyze_point(folder, loop, load_tag, log):
     point = Point(loop, load_tag)
-    if "ac written" in log and "regulator off" in log:
+    written = [label for label in ("ac", "dc") if f"{label} written" in log]
+    if written and "regulator off" in log:
         raise RunError("log holds both an ac result and an off state")
     op = read_op(log)
     if "power-up failed at every attempt" in log:
@@ -643,37 +677,33 @@ def analyze_point(folder, loop, load_tag, log):
         point.status = "off"
         point.reason = "regulator off at the op"
         return point
-    if "ac operating point differs" in log:
-        point.reason = "ac op differs from the checked op"
-        return point
-    if "ac written" not in log:
-        point.reason = "no ac result in the log"
-        return point
+    for label in ("ac", "dc"):
+        if f"{label} operating point differs" in log:
+            point.reason = f"{label} op differs from the checked op"
+            return point
+        if label not in written:
+            point.reason = f"no {label} result in the log"
+            return point
 
-    path = folder / f"loop_{load_tag}.txt"
     try:
-        frequency, vv, iv, vi, ii = loopgain.read_loop(path)
-        check_sweep(path, frequency)
-        gain = loopgain.loop_gain(vv, iv, vi, ii)
+        frequency, gain = read_gain(folder / f"loop_{load_tag}.txt", check_sweep)
+        _, dc_gain = read_gain(folder / f"dc_{load_tag}.txt", check_dc)
     except loopgain.LoopDataError as error:
         point.reason = str(error)
         return point
 
-    figures = measure(frequency, gain)
+    figures = measure(frequency, gain, dc_gain[0])
     point.status = "measured"
-    point.dc_gain = figures["dc_gain"]
-    point.peak_db = figures["peak_db"]
-    point.peak_hz = figures["peak_hz"]
-    point.peak_gain = figures["peak_gain"]
-    point.crossings = figures["crossings"]
-    point.always_above = figures["always_above"]
+    for name, value in figures.items():
+        setattr(point, name, value)
     return point
 
 
 def simulate(corner, cut, load_tag, folder):
     deck_path = folder / f"deck_{load_tag}.cir"
     log_path = folder / f"deck_{load_tag}.log"
-    (folder / f"loop_{load_tag}.txt").unlink(missing_ok=True)
+    for name in (f"loop_{load_tag}.txt", f"dc_{load_tag}.txt"):
+        (folder / name).unlink(missing_ok=True)
     deck_path.write_text(deck(corner, cut, load_tag, folder))
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
@@ -695,12 +725,13 @@ def simulate(corner, cut, load_tag, folder):
 # ============================================================================
 
 CONVENTION = (
-    "T is Tian's return ratio at the break, minus the gain around the loop. T(1 Hz)\n"
-    "is given with a + sign where its phase lies within 90 deg of 0. Feedback is\n"
-    "negative within 45 deg of 0 and positive within 45 deg of 180, unclear between,\n"
-    "and negligible below -80 dB. PM is 180 deg plus the phase of T at a 0 dB\n"
-    "crossing, unwrapped from 1 Hz as for the main loop at FB, and is held at 0 or\n"
-    "below where T(1 Hz) is positive feedback. Rising marks a crossing where |T|\n"
+    "T is Tian's return ratio at the break, minus the gain around the loop. T(dc)\n"
+    "is read at 1 uHz and given with a + sign where its phase lies within 90 deg of\n"
+    "0. Feedback is negative within 45 deg of 0 and positive within 45 deg of 180,\n"
+    "unclear between, and negligible below -80 dB. The peak and the 0 dB crossings\n"
+    "come from the sweep from 1 Hz to 100 MHz. PM is 180 deg plus the phase of T at\n"
+    "a crossing, unwrapped from 1 Hz as for the main loop at FB, and is held at 0 or\n"
+    "below where T at 1 Hz is positive feedback. Rising marks a crossing where |T|\n"
     "climbs through 0 dB.")
 
 
@@ -756,12 +787,14 @@ def describe(point):
         crossings = "above 0 dB at every frequency"
     else:
         crossings = "below 0 dB at every frequency"
+    if point.below_sweep:
+        crossings += "; a crossing lies between dc and 1 Hz"
     peak = gain_cells(point.peak_gain)
     return (operating + gain_cells(point.dc_gain)
             + [peak[1], engineering(point.peak_hz, "Hz"), peak[2], peak[3], crossings])
 
 
-HEADINGS = ["Loop", "Load", "VOUT V", "RDY V", "Bias nA", "T(1 Hz)", "dB", "deg", "feedback",
+HEADINGS = ["Loop", "Load", "VOUT V", "RDY V", "Bias nA", "T(dc)", "dB", "deg", "feedback",
             "peak dB", "at", "deg", "feedback", "0 dB crossings, PM in deg"]
 
 
@@ -849,7 +882,7 @@ def main(argv=None):
         point = simulate(arguments.corner, cuts[name], tag, corner_folder / name)
         cells = describe(point)
         if len(cells) > 4:
-            result = (f"T(1 Hz) {cells[3]} ({cells[4]} dB, {cells[5]} deg, {cells[6]}), "
+            result = (f"T(dc) {cells[3]} ({cells[4]} dB, {cells[5]} deg, {cells[6]}), "
                       f"peak {cells[7]} dB at {cells[8]} ({cells[9]} deg, {cells[10]}), {cells[11]}")
         else:
             result = cells[3]

@@ -134,14 +134,20 @@ def sweep():
     return np.logspace(0, 8, 8 * innerloops.POINTS_PER_DECADE + 1)
 
 
-def written_loop(folder, gain, tag="1m"):
-    frequency = sweep()
+def written_loop(folder, gain, tag="1m", frequency=None):
+    frequency = sweep() if frequency is None else frequency
     responses = cases.injection_responses(gain, frequency, reverse=True)
     cases.write_loop(folder, tag, cases.loop_rows(responses, frequency))
+
+    dc = np.array([innerloops.DC_HZ, 10 * innerloops.DC_HZ])
+    responses = cases.injection_responses(gain, dc, reverse=True)
+    cases.write_loop(folder, "dc", cases.loop_rows(responses, dc))
+    (folder / "loop_dc.txt").rename(folder / f"dc_{tag}.txt")
     return folder / f"loop_{tag}.txt"
 
 
-LOG_ON = "op back_us 0 vout_v 1.1999 rdy_v 1.8 vin_v 1.8 bias_na 50.1\nac written\n"
+OP_ON = "op back_us 0 vout_v 1.1999 rdy_v 1.8 vin_v 1.8 bias_na 50.1\n"
+LOG_ON = OP_ON + "ac written\ndc written\n"
 
 
 def analyzed(tmp_path, gain):
@@ -164,7 +170,7 @@ def test_two_pole_loop(tmp_path):
     assert crossing.frequency_hz == pytest.approx(exact_hz, rel=0.01)
     assert crossing.margin_deg == pytest.approx(52.0, abs=1.0)
     cells = innerloops.describe(point)
-    assert cells[3:7] == ["+1e+03", "60.0", "-1", "negative"]
+    assert cells[3:7] == ["+1e+03", "60.0", "-0", "negative"]
     assert cells[-1] == (f"falling {innerloops.engineering(crossing.frequency_hz, 'Hz')} "
                          f"PM {crossing.margin_deg:.1f}")
 
@@ -217,23 +223,40 @@ def test_garbled_loop_file_fails(tmp_path):
 
 
 def test_short_sweep_fails(tmp_path):
-    frequency = np.logspace(0, 8, 8 * 10 + 1)
-    responses = cases.injection_responses(cases.two_pole(1e5), frequency)
-    cases.write_loop(tmp_path, "1m", cases.loop_rows(responses, frequency))
+    written_loop(tmp_path, cases.two_pole(1e5), frequency=np.logspace(0, 8, 8 * 10 + 1))
     point = innerloops.analyze_point(tmp_path, "sample", "1m", LOG_ON)
     assert point.status == "failed"
     assert "20 a decade" in point.reason
 
 
+def test_dc_point_at_the_wrong_frequency_fails(tmp_path):
+    written_loop(tmp_path, cases.two_pole(1e5))
+    path = tmp_path / "dc_1m.txt"
+    path.write_text(path.read_text().replace(" 1.00000000e-06 ", " 1.00000000e-07 ", 1))
+    point = innerloops.analyze_point(tmp_path, "sample", "1m", LOG_ON)
+    assert point.status == "failed"
+    assert "expected 1e-06" in point.reason
+
+
+def test_positive_dc_below_the_sweep(tmp_path):
+    # a loop above unity at dc only, whose crossing lies below 1 Hz
+    point = analyzed(tmp_path, lambda f: -4.0 * cases.pole(f, 0.1))
+    assert point.dc_gain.real == pytest.approx(-4.0, rel=1e-3)
+    assert point.below_sweep
+    assert "between dc and 1 Hz" in innerloops.describe(point)[-1]
+
+
 @pytest.mark.parametrize("log, status, reason", [
     ("", "failed", "no op line"),
-    ("op back_us 0 vout_v 1.1999 rdy_v 1.8 vin_v 1.8 bias_na 50.1\n", "failed", "no ac result"),
+    (OP_ON, "failed", "no ac result"),
+    (OP_ON + "ac written\n", "failed", "no dc result"),
+    (OP_ON + "ac written\ndc operating point differs\n", "failed", "dc op differs"),
+    ("power-up failed at every attempt\n", "failed", "power-up"),
     ("op back_us 0 vout_v 1.1999 rdy_v 1.8 vin_v 1.8 bias_na 5.0\nregulator off at every attempt\n",
      "off", "off"),
-    ("op back_us 0 vout_v 1.40 rdy_v 1.8 vin_v 1.8 bias_na 50.1\nac written\n", "off", "off"),
-    ("op back_us 0 vout_v 1.1999 rdy_v 0.2 vin_v 1.8 bias_na 50.1\nac written\n", "off", "off"),
-    ("op back_us 0 vout_v 1.1999 rdy_v 1.8 vin_v 1.8 bias_na 50.1\nac operating point differs\n",
-     "failed", "differs"),
+    ("op back_us 0 vout_v 1.40 rdy_v 1.8 vin_v 1.8 bias_na 50.1\nac written\ndc written\n", "off", "off"),
+    ("op back_us 0 vout_v 1.1999 rdy_v 0.2 vin_v 1.8 bias_na 50.1\nac written\ndc written\n", "off", "off"),
+    (OP_ON + "ac operating point differs\n", "failed", "ac op differs"),
 ])
 def test_log_states(tmp_path, log, status, reason):
     written_loop(tmp_path, cases.two_pole(1e5))
