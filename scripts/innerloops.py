@@ -44,7 +44,7 @@ LOOPS = [
     ("limit_a",        "schald_limit.sp",  "xmua",  "g"),
     ("limit_b",        "schald_limit.sp",  "xmub",  "g"),
     ("n2_clamp",       "schald_ota.sp",    "xmdc",  "g"),
-    # the main loop at the pair's FB gate, a cross-check on the loop bench
+    # main loop through the input pair's FB gate, for reference
     ("main_fb",        "schald_ota.sp",    "xm1",   "g"),
 ]
 
@@ -145,7 +145,7 @@ def joined(lines, group):
 
 
 def parse_subckts(text):
-    """Subcircuits of one file: name to (ports, instance lines, device names)."""
+    """Subcircuits of one file, each with its ports and instance lines."""
     lines, groups = logical_lines(text)
     subckts = {}
     current = None
@@ -159,13 +159,11 @@ def parse_subckts(text):
                 raise NetlistError(f".subckt {words[1]} opens inside .subckt {current}")
             current = words[1].lower()
             ports = [word.lower() for word in words[2:] if "=" not in word]
-            subckts[current] = {"ports": ports, "instances": [], "devices": set()}
+            subckts[current] = {"ports": ports, "instances": []}
         elif keyword == ".ends":
             current = None
-        elif current is not None and not keyword.startswith("."):
-            subckts[current]["devices"].add(keyword)
-            if keyword.startswith("x"):
-                subckts[current]["instances"].append(words)
+        elif current is not None and keyword.startswith("x"):
+            subckts[current]["instances"].append(words)
     return subckts
 
 
@@ -252,7 +250,7 @@ def insert_break(text, device, terminal):
     ]
 
     output = []
-    for k, line_group in enumerate(groups):
+    for line_group in groups:
         if line_group is group:
             output += replacement
         else:

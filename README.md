@@ -123,6 +123,53 @@ point at 10 uA or above from the no-load guesses, nor any at slow_cold (signoff/
 
 At slow_cold and 1.4 V the sweep finds the bias off at every load, so it gives no region there.
 
+### 2.2 Inner loops
+
+`make innerloops` measures each inner loop of the architecture (Schald architecture, section 4.1) at its
+own break. A copy of the netlists is cut in series with one terminal of one device, and a 0 V source and a
+0 A current source at the cut carry Tian's two injections, so the DC path stays closed and the operating
+point is that of the closed regulator. The operating point comes from a power-up at the load, handed on as
+`.nodeset` guesses as in the loop bench, and a point whose regulator is off gives no figure. T is the
+return ratio, positive at DC for negative feedback, swept from 1 Hz to 100 MHz at 40 points a decade, and
+its DC value is read at 1 uHz. The run at tt (commit b85b9e8, schematic, 77 points) took 17 min with three
+ngspice runs at a time.
+
+The peak of |T| over the sweep at tt is given in the following table, in dB. Every ISNS loop reads below
+-80 dB at DC, because the main loop holds ISNS at the load's share there.
+
+| Loop | Break | 0 | 3 uA | 10 uA | 100 uA | 1 mA | 10 mA | 20 mA |
+|---|---|---|---|---|---|---|---|---|
+| adaptive_tail | xmsa gate, ISNS | -46.4 | 0.5 | 11.4 | 26.5 | 26.7 | -0.2 | -12.9 |
+| follower_bias | xm9n gate, ISNS | -22.4 | -6.6 | 5.2 | -1.1 | -12.4 | -22.7 | -24.8 |
+| drain_limit | xm18 gate, ISNS | -71.8 | -35.8 | -17.5 | -12.3 | -20.3 | -42.0 | -59.4 |
+| high_cap | xmhl gate, ISNS | -3.5 | -104.5 | -104.0 | -100.2 | -97.1 | -110.4 | -117.0 |
+| low_catcher_mg | xmg gate, MGD | -113.4 | -115.3 | -106.1 | -101.6 | -117.4 | -114.9 | -91.1 |
+| low_catcher_p9 | xmlst gate, LCD | -101.9 | -102.5 | -102.5 | -95.0 | -95.1 | -98.3 | -94.3 |
+| release | xmrel gate, REL | -138.4 | -157.2 | -139.1 | -117.6 | -118.0 | -107.1 | -107.0 |
+| limit_a | xmua gate, GA | -42.4 | -42.5 | -42.6 | -33.9 | -43.9 | -43.1 | -45.8 |
+| limit_b | xmub gate, GB | -42.4 | -42.5 | -42.6 | -33.9 | -43.9 | -43.1 | -45.9 |
+| n2_clamp | xmdc gate, CLD | -31.0 | -31.1 | -31.1 | -31.1 | -31.2 | -31.3 | -31.3 |
+| main_fb | xm1 gate, FB | 18.2 | 63.7 | 64.7 | 68.8 | 77.2 | 73.7 | 73.5 |
+
+The inner loops that reach 0 dB cross it as listed below. The phase margin is 180 degrees plus the phase
+of T at the falling crossing.
+
+| Loop | Load | Rising | Falling | Phase margin |
+|---|---|---|---|---|
+| adaptive_tail | 3 uA | 1.07 kHz | 1.48 kHz | 193.7 deg |
+| adaptive_tail | 10 uA | 1.41 kHz | 17.7 kHz | 18.6 deg |
+| adaptive_tail | 100 uA | 2.66 kHz | 171 kHz | -11.8 deg |
+| adaptive_tail | 1 mA | 13.5 kHz | 935 kHz | -62.7 deg |
+| follower_bias | 10 uA | 16.3 kHz | 19 kHz | 55.9 deg |
+
+The adaptive tail is negative feedback within its band (phase of T within 12 degrees of 0 at the peak from
+10 uA to 1 mA) and has no margin at 100 uA and 1 mA, where the regulator cycles. At 3 uA it reaches only
+0.5 dB, with its phase far from 180 degrees, so it does not account for the cycle at that load at tt. The
+catchers, the release sink, the limit comparators and the N2 clamp stay below -30 dB at every load. The
+main loop through the input pair's FB gate is listed for reference and crosses with 35.4 degrees at
+3 uA, 44.1 degrees at 10 uA and 59.2 degrees at 1 mA. The whole table, with the operating point, the DC
+value and sign and the phase at the peak, is written to build/innerloops/tt/table.txt.
+
 ## 3. Use
 
 The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy and pytest, and
@@ -133,7 +180,8 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
     make test      # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 
 Other targets: `make tables` remakes the gm/ID tables in tables/, `make handoff` prints the hand-off sweep,
-and `make crossings` and `make regionbc` run the long cases outside CI, whose results stand in
+`make innerloops` measures the inner loops at one corner (LOADS=10u,1m and LOOPS=adaptive_tail select a
+part), and `make crossings` and `make regionbc` run the long cases outside CI, whose results stand in
 doc/crossings.md.
 
 ## 4. Verification
