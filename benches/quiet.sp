@@ -7,12 +7,13 @@
 .param esr=0.01 iq_load=1m
 
 * Slowest time constant at this load. The light-load loop, CL/(beta A2 gmp),
-* takes about 9 ms with the divider's 0.45 uA alone. gmp grows with the load
-* but A2 falls towards the hand-off, so the time constant is taken to fall
-* with the square root of the current only; the 400 us floor covers the main
-* loop in region B and the gate drive's inner loops. The load comes on after
-* the soft start has ended.
-.param tau_slow={max(9m*sqrt(0.45u/(0.45u + iq_load)), 400u)}
+* takes about 9 ms with the divider's 0.45 uA alone, and 20 ms at fast_hot,
+* where the second output rests steered. gmp grows with the load but A2 falls
+* towards the hand-off, so the time constant is taken to fall with the square
+* root of the current only; the 400 us floor covers the main loop in region B
+* and the gate drive's inner loops. The load comes on after the soft start
+* has ended.
+.param tau_slow={iq_load > 0 ? max(9m*sqrt(0.45u/(0.45u + iq_load)), 400u) : 20m}
 .param tload=1m
 .param twait={tload + 5*tau_slow}
 .param twindow={3*tau_slow}
@@ -61,26 +62,34 @@ meas tran vout_v   avg v(vout)     from=$&t_wait to=$&t_stop
 meas tran ibias    avg i(vprobe)   from=$&t_wait to=$&t_stop
 meas tran rdy_v    avg v(xdut.rdy) from=$&t_wait to=$&t_stop
 meas tran vin_v    avg v(vin)      from=$&t_wait to=$&t_stop
-meas tran vg_max   max v(xdut.vg)  from=$&t_wait to=$&t_stop
-meas tran vg_min   min v(xdut.vg)  from=$&t_wait to=$&t_stop
 meas tran vout_max max v(vout)     from=$&t_wait to=$&t_stop
 meas tran vout_min min v(vout)     from=$&t_wait to=$&t_stop
 let ibias_na = -1e9*ibias
-let vg_ripple = 1000*(vg_max - vg_min)
 let vout_ripple = 1000*(vout_max - vout_min)
 let window_ms = 1000*t_window
 echo "vout_v = $&vout_v"
 echo "ibias_na = $&ibias_na"
 echo "window_ms = $&window_ms"
 
-* output drift as C dVOUT/dt, from the mean of the first and last fifth of the
-* window, so that a cycle averages out
+* drift from the means of the first and last fifth of the window, so that a
+* cycle averages out; C dVOUT/dt for the output
 let t_first = t_wait + t_window/5
 let t_last = t_stop - t_window/5
-meas tran vout_first avg v(vout) from=$&t_wait to=$&t_first
-meas tran vout_last  avg v(vout) from=$&t_last to=$&t_stop
+meas tran vout_first avg v(vout)    from=$&t_wait to=$&t_first
+meas tran vout_last  avg v(vout)    from=$&t_last to=$&t_stop
+meas tran vg_first   avg v(xdut.vg) from=$&t_wait to=$&t_first
+meas tran vg_last    avg v(xdut.vg) from=$&t_last to=$&t_stop
 let drift_na = 1e9*1u*abs(vout_last - vout_first)/(0.8*t_window)
 echo "drift_na = $&drift_na"
+
+* gate ripple about its own trend line, so that a slow drift is not read as a cycle
+let vg_slope = (vg_last - vg_first)/(0.8*t_window)
+let vg_about = v(xdut.vg) - vg_first - vg_slope*(time - t_wait - t_window/10)
+meas tran vg_max max vg_about from=$&t_wait to=$&t_stop
+meas tran vg_min min vg_about from=$&t_wait to=$&t_stop
+let vg_ripple = 1000*(vg_max - vg_min)
+let vg_drift_mv = 1000*abs(vg_last - vg_first)/0.8
+echo "vg_drift_mv = $&vg_drift_mv"
 
 * regulator off: bias below 10 nA, RDY low or VOUT more than 5 % off. A still
 * gate whose output is moving is withheld, since the window is not settled; a

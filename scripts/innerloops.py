@@ -35,6 +35,7 @@ KIT = NGSPICE_SETUP / "models"
 # name, subcircuit file, device, terminal cut from its net
 LOOPS = [
     ("adaptive_tail",  "schald_ota.sp",    "xmsa",  "g"),
+    ("tail_direct",    "schald_ota.sp",    "xmsf",  "g"),
     ("follower_bias",  "schald_buffer.sp", "xm9n",  "g"),
     ("drain_limit",    "schald_buffer.sp", "xm18",  "g"),
     ("high_cap",       "schald_buffer.sp", "xmhl",  "g"),

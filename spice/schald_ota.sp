@@ -23,7 +23,23 @@ xmcp2  PCAS PCAS VIN  VIN  sg13_hv_pmos w=0.5u l=8u  ; narrow diode, 0.25 V over
 * Adaptive tail, capped at 1.4 uA
 * ============================================================================
 
-xmsa   PA   ISNS CAP  VSS  sg13_hv_nmos w=14u  l=2u  ; 1.4 x the sensed current
+* Most of the sensed current reaches the tail through a 5 kHz low-pass. A
+* direct tail step lands on N1 through the PL side long before Cc lets the N2
+* side follow, and that loop through M8 and MP held a 470 kHz cycle at 1 mA.
+* A small direct part stays, because its step into N1 is what ends the low
+* catcher's pull after a surge of the load current (region C at slow_cold
+* cycled at 20 mA without it).
+xrsa1  ISNS SA1  VSS  rhigh w=0.5u l=145u  ; eight equal segments, 3.4 MOhm in all
+xrsa2  SA1  SA2  VSS  rhigh w=0.5u l=145u
+xrsa3  SA2  SA3  VSS  rhigh w=0.5u l=145u
+xrsa4  SA3  SA4  VSS  rhigh w=0.5u l=145u
+xrsa5  SA4  SA5  VSS  rhigh w=0.5u l=145u
+xrsa6  SA5  SA6  VSS  rhigh w=0.5u l=145u
+xrsa7  SA6  SA7  VSS  rhigh w=0.5u l=145u
+xrsa8  SA7  SAG  VSS  rhigh w=0.5u l=145u
+xcsa   SAG  VSS  cap_cmim w=82u l=82u  ; 10 pF, corner near 5 kHz
+xmsa   PA   SAG  CAP  VSS  sg13_hv_nmos w=12u  l=2u  ; 1.2 x the sensed current, low-passed
+xmsf   PA   ISNS CAP  VSS  sg13_hv_nmos w=2u   l=2u  ; 0.2 x direct, a seventh of the old loop gain, under 0 dB
 xmcap  CAP  IBP  VSS  VSS  sg13_hv_nmos w=56u  l=4u  ; 28 units, limits the copy to 1.4 uA
 xmsb   PA   SB   CAP  VSS  sg13_hv_nmos w=2u   l=1u  ; start-up boost, takes the tail to its cap while SB is high
 xmpa   PA   PA   VIN  VIN  sg13_hv_pmos w=40u  l=2u  ; wide, weak inversion up to the cap

@@ -103,7 +103,8 @@ def test_break_refuses_a_device_twice_or_outside_a_subcircuit():
 
 def test_every_listed_loop_breaks_in_the_netlists(tmp_path):
     cuts = {loop[0]: innerloops.prepare(loop, tmp_path / loop[0]) for loop in innerloops.LOOPS}
-    assert cuts["adaptive_tail"].driving == "isns"
+    assert cuts["adaptive_tail"].driving == "xcore.xota.sag"
+    assert cuts["tail_direct"].driving == "isns"
     assert cuts["adaptive_tail"].driven == "xcore.xota.brk_xmsa_g"
     assert cuts["adaptive_tail"].vsource == "v.xcore.xota.vbrk_xmsa"
     assert cuts["low_catcher_mg"].driving == "xcore.xbuf.mgd"

@@ -335,3 +335,26 @@ ended the catcher's pull once the tail's step no longer reached N1.
 
 On top of the low-pass of entry 30, MG at 4 units instead of 8 and xmlst at 6 um instead of 12 (k_eff about
 70) left the relaxation: function 28.7 mV at tt (`signoff sim`, schematic).
+
+## 33. A floor under M8's drain limit
+
+On top of the low-pass of entry 30, a fixed 0.5 uA sink from IBP beside xm18 (the floor draws nothing
+while M8 is off) ended the relaxation: function 9.16 mV at tt, 7.92 mV at slow_cold and 22.85 mV at fast_hot,
+and settling_fall at tt fell from 35.7 to 2.85 us (`signoff sim`, schematic). Giving xm18 half of its width on
+the low-passed sense current instead of a floor, so that the limit outlives a short turn-off of MP, brought
+the relaxation back (46.2 mV at tt), because in the relaxation MP conducts only in short pulses and the
+low-passed copy stays near zero. The floor has a cost at fast_hot with no load: M8 leaks about 30 nA at
+VSG 0.22 V, which the 40 x sense limit used to starve, so the no-load output there rests near 1.253 V
+against 1.242 V before and settles with a 20 ms time constant (quiet bench, `signoff sim`, schematic). This
+belongs to the second output's rest balance, which is still to be repaired.
+
+## 34. The whole sensed current low-passed, region C cycling at slow_cold
+
+With all of the sensed current low-passed (entry 30) and the floor of entry 33, the step from 1 to 20 mA at
+slow_cold, 1.4 V and ESR 10 mOhm never settled (settling_rise 100 us, the end of the bench's window; 15.5 us
+before), and at a constant 20 mA the gate cycled with 629 mV peak to peak at a period near 7.5 us, with both
+current-limit pull-ups taking part (quiet bench and a scratch transient, `signoff sim`, schematic). Raising
+the low-pass corner to 20 kHz left the cycle. Cause: the tail's fast step into N1 also ends the catcher's pull
+in region C. Fix: a seventh of the adaptive tail stays direct (xmsf, 0.2 x the sensed current) and the rest
+is low-passed (xmsa, 1.2 x). The direct part's loop is a seventh of the old 26.7 dB. settling_rise at slow_cold
+and 10 mOhm read 4.25 us, and 10 and 20 mA held still at slow_cold.
