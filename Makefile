@@ -71,9 +71,9 @@ QUIET_SAMPLES := build/quiet_samples/quiet_samples.toml
 quiet-samples:
 	@mkdir -p $(dir $(QUIET_SAMPLES))
 	@printf '%s\n' 'include = "signoff/schald.toml"' '' \
-	  '[[bench]]' 'name = "quiet_light"' 'deck = "benches/quiet.sp"' '' '[[spec]]' \
+	  '[[bench]]' 'name = "quiet_light"' 'deck = "benches/quiet.sp"' 'as_printed = ["vg_ripple_mv"]' '' '[[spec]]' \
 	  'name    = "no_cycle_samples"' 'figure  = "quiet_light.vg_ripple_mv"' 'max     = 5' 'unit    = "mV"' \
 	  'about   = "Gate ripple at no load and 10 uA, mismatch samples"' 'samples = 10' \
 	  'corners = ["tt", "slow_cold"]' 'reason  = "a few nanoamperes of mismatch decide which device holds N1 at light load"' \
 	  'at      = {iq_load = [0, 1e-5]}' > $(QUIET_SAMPLES)
-	signoff sim $(QUIET_SAMPLES) quiet_light --out build/quiet_samples/run
+	signoff sim $(QUIET_SAMPLES) quiet_light $(if $(JOBS),-j $(JOBS)) --out build/quiet_samples/run

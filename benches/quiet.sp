@@ -18,7 +18,12 @@
 .param twait={tload + 5*tau_slow}
 .param twindow={3*tau_slow}
 .param tstop={twait + twindow}
-.param tgrid={max(50n, twindow/3000)}
+
+* Largest step: 200 ns from 1 mA up, a tenth of the fastest inner cycle seen
+* (470 kHz there), longer with the square root of the load below it (130 kHz
+* at 100 uA), and at most a 3000th of the window. With longer steps gear
+* damps a small growing cycle and the gate reads still.
+.param tmax={min(twindow/3000, max(200n, 200n*sqrt(1m/(iq_load + 1p))))}
 
 .include board.inc
 .include ../spice/schald.sp
@@ -38,13 +43,7 @@ Vprobe probe 0 dc 0.6
 * The control block reads the times back from these resistors.
 Rwait   twait_n   0  {twait}
 Rwindow twindow_n 0  {twindow}
-
-* Breakpoints in the window, every 50 ns at heavy load, keep the step below a
-* tenth of the fastest inner cycle seen (470 kHz at 1 mA); with longer steps
-* gear damps a small growing cycle and the gate reads still. The node touches
-* nothing else.
-Vgrid  grid_n  0  pulse(0 1 {twait} 1n 1n {tgrid/2-1n} {tgrid})
-Rgrid  grid_n  0  1meg
+Rstep   tstep_n   0  {tmax}
 
 .options method=gear reltol=1e-4
 .save v(vout) v(xdut.vg) v(vin) v(xdut.rdy) i(vprobe)
@@ -54,7 +53,7 @@ set num_threads = 1
 let t_wait = @rwait[resistance]
 let t_window = @rwindow[resistance]
 let t_stop = t_wait + t_window
-let t_step = t_window/3000
+let t_step = @rstep[resistance]
 tran $&t_step $&t_stop 0 $&t_step
 
 * regulator state over the window

@@ -358,3 +358,12 @@ the low-pass corner to 20 kHz left the cycle. Cause: the tail's fast step into N
 in region C. Fix: a seventh of the adaptive tail stays direct (xmsf, 0.2 x the sensed current) and the rest
 is low-passed (xmsa, 1.2 x). The direct part's loop is a seventh of the old 26.7 dB. settling_rise at slow_cold
 and 10 mOhm read 4.25 us, and 10 and 20 mA held still at slow_cold.
+
+## 35. Quiet bench, slow runs and a figure judged unscaled
+
+The first quiet bench forced its small steps in the window with a pulse source of 1 ns edges on a node of
+its own. Each edge is a breakpoint after which ngspice restarts with a tiny step, so a run held 110,000 to
+128,000 points and took 300 to 680 s even at 20 mA. Fix: the largest step is given to the transient
+instead (200 ns from 1 mA up, longer with the square root of the load below it), and a run takes 17 to 68 s
+at tt. With the gate still, the bench printed ripples of 2e-6 to 0.07 mV, which signoff reads as a figure
+that lacks its unit's prefix, so no_cycle was not measured. The quiet bench lists vg_ripple_mv in as_printed.
