@@ -40,6 +40,13 @@ Iload  vout  0  pwl(0 0 {tload-10u} 0 {tload} {iq_load})
 xprobe probe xdut.ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
 
+* Breakpoints every 200 ns through the first 500 us keep the step short while
+* the regulator powers up; with the longer steps that light loads allow, the
+* power-up stopped with timestep too small at 4.6 us or at 104 us. The node
+* touches nothing else.
+Vgrid  grid_n  0  pulse(0 1 0 200n 200n 0 400n 1250)
+Rgrid  grid_n  0  1meg
+
 * The control block reads the times back from these resistors.
 Rwait   twait_n   0  {twait}
 Rwindow twindow_n 0  {twindow}

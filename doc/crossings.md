@@ -6,7 +6,8 @@ The project's three corners tie process, supply, temperature and passives togeth
 slow_cold as ss at 1.4 V, 0 C and wcs passives, fast_hot as ff at 2.0 V, 70 C and bcs passives). The
 specification also asks for the crossings that its ranges allow, and the plan adds its own cases for the
 hand-off, start-up into load and the change from region B to region C. Every figure below comes from the
-schematic, simulated in ngspice through `signoff sim` on the files of commit 6cb8585. Failures are listed as measured.
+schematic, simulated in ngspice through `signoff sim`. The crossings of section 2 ran on commit 66db2ff and
+the review cases of section 3 on commit 6cb8585. Failures are listed as measured.
 
 ## 2. Crossings
 
@@ -32,18 +33,22 @@ The results are given in the table below against the bias_startup row (at least 
 | Crossing | Bench | Figure | Result | Row |
 |---|---|---|---|---|
 | ss_cold_2v0 | bias     | iout_na       | 34.1 nA | met |
-| ss_cold_2v0 | function | vout_error_mv | 3130 mV (VOUT -1.93 V at 20 mA) | missed |
+| ss_cold_2v0 | function | vout_error_mv | 6.56 mV (1.2066 V at no load) | met |
 | ff_hot_1v4  | bias     | iout_na       | 85.0 nA | met |
-| ff_hot_1v4  | function | vout_error_mv | 28.4 mV (1.228 V at no load) | met |
+| ff_hot_1v4  | function | vout_error_mv | 22.2 mV (1.2222 V at no load) | met |
 | ss_cold_bcs | bias     | iout_na       | 57.4 nA | met |
-| ss_cold_bcs | function | vout_error_mv | 146 mV (1.055 V at 20 mA) | missed |
+| ss_cold_bcs | function | vout_error_mv | 6.95 mV (1.1958 V at 20 mA) | met |
 | ff_hot_wcs  | bias     | iout_na       | 50.4 nA | met |
-| ff_hot_wcs  | function | vout_error_mv | 69.0 mV (1.269 V at no load) | missed |
+| ff_hot_wcs  | function | vout_error_mv | 19.5 mV (1.2195 V at no load) | met |
 
-The bias cell starts at every crossing. The regulator loses regulation at 20 mA with ss transistors at 0 C
-even at 2.0 V, because the follower cannot pull the gate below its floor (region C without the low catcher's
-sink). With ff transistors and wcs passives, pass leakage exceeds the divider current at no load and VOUT drifts
-to 1.269 V. Both failures are those of the fast_hot and slow_cold corners and remain with the circuit.
+The bias cell starts and the regulator meets the function row at every crossing. The script still exits
+non-zero, because `--corner` also runs function_typical, a row of the typical corner alone, at the two
+ff crossings (22.2 and 19.5 mV against 12 mV). The largest errors are the no-load outputs with ff
+transistors, where the no-load output is still rising 4 ms after power-up; the quiet bench shows it at
+1.255 V after 160 ms at fast_hot, which belongs to the second output's rest balance. The first class-AB
+circuit (commit c3c2d3c) missed function at ss_cold_2v0 with 1.2636 V at 1 mA after the step from no load.
+The cause was not isolated on that circuit; on this one the quiet bench at that crossing holds still at
+every load (section 2.1).
 
 ## 3. Review cases
 

@@ -367,3 +367,12 @@ its own. Each edge is a breakpoint after which ngspice restarts with a tiny step
 instead (200 ns from 1 mA up, longer with the square root of the load below it), and a run takes 17 to 68 s
 at tt. With the gate still, the bench printed ripples of 2e-6 to 0.07 mV, which signoff reads as a figure
 that lacks its unit's prefix, so no_cycle was not measured. The quiet bench lists vg_ripple_mv in as_printed.
+
+## 36. Quiet bench power-up with long steps
+
+With the largest step grown for light loads (entry 35), the power-up stopped with 'timestep too small' at
+4.6 us at fast_hot and 3 uA (the bias cell's kick node at -1.85 V just before, as in entry 29, which the
+1 fF shunt no longer prevented) and at 104 us at tt with no load in one of 10 mismatch samples (`signoff
+sim`, schematic). Both steps were 3.6 and 20 us long there. Fix: a pulse source on a node of its own gives
+breakpoints every 200 ns through the first 500 us, so the power-up runs with short steps whatever the
+load; both cases then ran through (0.032 mV at fast_hot and 3 uA, and every one of the 10 samples).
