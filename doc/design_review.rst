@@ -235,3 +235,425 @@ fast_hot, tt and slow_cold, startup_peak at most 1.217 V, function_typical 10.17
 soft start does not act; the active N2 clamp (entry 23) takes Cc's current instead, and the recovery at
 slow_cold is 128.7 us in the CI run of f974210, where startup_time reads at most 240.4 us and
 startup_into_load at most 278.6 us.
+
+7. Findings on the class-AB circuit
+===================================
+
+The class-AB circuit was run through a clean-clone CI, `make crossings`, the loop bench and constant-load
+and transient decks, and its netlists were read. The findings on its stability (M7, M8) and the fourth
+reading's cases on them (R19, R22, R23) are listed in the following table. M9 to M13, R20 and R21, on PSRR
+in region C, the no-load balance and accuracy, are not yet repaired. The covering runs are the CI sign-off
+run named in the README (commit CIRUN, schematic) unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M7
+     - constant load after a power-up: VG 98.5 to 196 mV peak to peak at 100 uA and 1 mA (470 kHz at 1 mA),
+       33 mV at 3 uA, at every corner
+     - blocks stability, settling_fall
+     - 1.2 of the 1.4 x sensed current reaches the tail through a 5 kHz low-pass (xmsa) and 0.2 x stays
+       direct (xmsf); a 0.5 uA floor under M8's drain limit (xm18f), so that M8 can bring the gate down
+       after MP was off (doc/failures.md, entries 30 to 34)
+     - no_cycle at every corner and load; settling_fall at every corner
+   * - M8
+     - the loop bench read 59 degrees at 1 mA at tt while the gate cycled at 470 kHz
+     - misleads the stability row
+     - each inner loop measured at its own break (section 8), and the quiet bench as the proof
+     - section 8; no_cycle
+   * - R19
+     - the adaptive tail's loop through N1, about 15 dB from 30 kHz to 1 MHz; measured 26.7 dB at 1 mA
+       with -62.7 degrees at its 935 kHz crossing (tt, `make innerloops` on commit b85b9e8)
+     - blocks stability
+     - as M7
+     - section 8, rows adaptive_tail and tail_direct; no_cycle at 100 uA and 1 mA
+   * - R22
+     - the low catcher's positive loop through M8's gate capacitance, and M18's drain limit near 1 at
+       slow_cold with no load
+     - blocks stability at the change from B to C
+     - k_eff kept at 80 plus the follower-bias cut; M18's loop is broken by its floor, since the limit no
+       longer binds at no load. The catcher loop, cut at MG's gate, crosses 0 dB at slow_cold with 37.5
+       degrees at 20 mA (MG at 5 and 6 units gave 41.3 and 39.8 degrees), short of the 45 degrees the plan
+       asks of a negative inner loop (open)
+     - section 8, rows low_catcher_mg and drain_limit; no_cycle at slow_cold
+   * - R23
+     - quiet and dc benches shorter than the no-load loop (about 9 ms)
+     - reads settling as ripple
+     - the quiet bench waits five and watches three of each load's slowest time constants (20 ms at no
+       load, measured at fast_hot), judges settling by C dVOUT/dt below 25 nA and reads the gate about its
+       trend line; the dc bench is not yet rebuilt (open)
+     - the quiet bench's logs in the CI run; `make quiet-samples` (section 9)
+
+8. Inner loops
+==============
+
+Each inner loop of the plan's table (Schald architecture, section 4.1) was cut at one device terminal by
+`make innerloops` and measured by Tian's two injections there, with the operating point of the closed
+regulator at the load, on commit 7997893 (schematic). T is the return ratio, positive at DC for negative
+feedback. A negative inner loop needs 45 degrees at its own crossover, or a gain below 0 dB above the main
+loop's crossover, and a positive one a gain below 0 dB at every frequency. The tables give the peak of |T|
+from 1 Hz to 100 MHz in dB, and for each loop that crosses 0 dB the falling crossing with its phase margin.
+Every inner loop's gain at DC lies below -80 dB, because the closed main loop holds the sensed current
+there, so a loop's sign is read from its phase at the peak.
+The breaks are the gates of xmsa (adaptive_tail, the low-passed sense), xmsf (tail_direct), xm9n
+(follower_bias), xm18 (drain_limit), xmhl (high_cap), xmg (low_catcher_mg, MGD), xmlst (low_catcher_p9,
+LCD), xmrel (release), xmua and xmub (limit_a, limit_b), xmdc (n2_clamp) and xm1 (main_fb, the main loop
+at the pair's FB gate, for reference). Below -80 dB a loop is taken as open.
+
+The loops at tt are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - 0
+     - 3 uA
+     - 10 uA
+     - 100 uA
+     - 1 mA
+     - 10 mA
+     - 20 mA
+   * - adaptive_tail
+     - -48.5
+     - -7.5
+     - 0.0 (4.3 kHz, 138 deg)
+     - 2.5 (17.8 kHz, 110 deg)
+     - -8.8
+     - -34.5
+     - -49.5
+   * - tail_direct
+     - -64.3
+     - -25.2
+     - -9.1
+     - 11.6 (45.5 kHz, 78 deg)
+     - 7.8 (112 kHz, 122 deg)
+     - -17.1
+     - -30.3
+   * - follower_bias
+     - -23.2
+     - -10.9
+     - -5.8
+     - -3.0
+     - -10.4
+     - -21.2
+     - -24.8
+   * - drain_limit
+     - -73.3
+     - -71.9
+     - -58.5
+     - -48.6
+     - -41.8
+     - -45.7
+     - -52.1
+   * - high_cap
+     - -4.6
+     - -107.7
+     - -107.1
+     - -102.8
+     - -98.7
+     - -111.4
+     - -118.2
+   * - low_catcher_mg
+     - -113.1
+     - -116.9
+     - -117.2
+     - -116.3
+     - -116.0
+     - -116.3
+     - -91.1
+   * - low_catcher_p9
+     - -102.8
+     - -102.8
+     - -101.6
+     - -102.7
+     - -100.6
+     - -100.8
+     - -94.3
+   * - release
+     - -138.4
+     - -157.6
+     - -147.5
+     - -133.9
+     - -119.1
+     - -111.4
+     - -108.2
+   * - limit_a
+     - -42.5
+     - -42.5
+     - -42.6
+     - -43.5
+     - -45.1
+     - -46.8
+     - -46.9
+   * - limit_b
+     - -42.5
+     - -42.5
+     - -42.6
+     - -43.5
+     - -45.1
+     - -46.8
+     - -46.9
+   * - n2_clamp
+     - -37.7
+     - -37.7
+     - -37.7
+     - -37.8
+     - -37.9
+     - -37.9
+     - -37.9
+   * - main_fb
+     - 18.2 (8.14 Hz, 93 deg)
+     - 63.7 (844 Hz, 54 deg)
+     - 64.7 (1.01 kHz, 63 deg)
+     - 68.8 (1.75 kHz, 63 deg)
+     - 77.2 (7.63 kHz, 84 deg)
+     - 73.7 (25 kHz, 94 deg)
+     - 73.5 (26 kHz, 94 deg)
+
+The loops at slow_cold are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - 0
+     - 3 uA
+     - 10 uA
+     - 100 uA
+     - 1 mA
+     - 10 mA
+     - 20 mA
+   * - adaptive_tail
+     - off
+     - -4.9
+     - 0.4 (5.06 kHz, 116 deg)
+     - -0.0
+     - -17.2
+     - -38.7
+     - -47.4
+   * - tail_direct
+     - off
+     - -19.7
+     - -4.2
+     - 4.1 (38.2 kHz, 110 deg, see below)
+     - -8.6
+     - -17.8
+     - -24.9
+   * - follower_bias
+     - off
+     - -22.7
+     - -9.3
+     - -6.6
+     - -4.3
+     - -12.6
+     - -16.1
+   * - drain_limit
+     - off
+     - -65.8
+     - -58.9
+     - -45.8
+     - -51.7
+     - -63.0
+     - -64.6
+   * - high_cap
+     - off
+     - -108.1
+     - off
+     - -102.3
+     - -103.3
+     - -122.5
+     - -129.0
+   * - low_catcher_mg
+     - off
+     - -86.2
+     - off
+     - -32.4
+     - -2.6
+     - 19.7 (186 kHz, 50 deg)
+     - 23.4 (228 kHz, 38 deg)
+   * - low_catcher_p9
+     - off
+     - -88.7
+     - off
+     - -35.5
+     - -7.0
+     - 12.7 (182 kHz, 65 deg)
+     - 16.5 (227 kHz, 50 deg)
+   * - release
+     - off
+     - -156.8
+     - off
+     - -132.4
+     - -126.1
+     - -113.0
+     - -108.3
+   * - limit_a
+     - off
+     - -42.8
+     - off
+     - -43.9
+     - -45.7
+     - -45.7
+     - -43.1
+   * - limit_b
+     - off
+     - -42.8
+     - off
+     - -43.9
+     - -45.7
+     - -45.7
+     - -43.1
+   * - n2_clamp
+     - off
+     - -38.1
+     - -38.1
+     - -38.1
+     - -38.2
+     - -38.2
+     - -38.2
+   * - main_fb
+     - off
+     - 60.9 (703 Hz, 68 deg)
+     - 61.5 (754 Hz, 65 deg)
+     - 65.8 (1.43 kHz, 67 deg)
+     - 55.0 (6.37 kHz, 82 deg)
+     - 74.7 (18 kHz, 96 deg)
+     - 74.1 (18.3 kHz, 96 deg)
+
+The loops at fast_hot are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - 0
+     - 3 uA
+     - 10 uA
+     - 100 uA
+     - 1 mA
+     - 10 mA
+     - 20 mA
+   * - adaptive_tail
+     - -44.2
+     - -36.6
+     - -17.4
+     - 3.8 (25 kHz, 87 deg)
+     - -4.1
+     - -22.9
+     - -38.4
+   * - tail_direct
+     - -60.0
+     - -52.4
+     - -29.3
+     - 8.1 (46 kHz, 78 deg)
+     - 8.9 (140 kHz, 112 deg)
+     - -8.1
+     - -22.8
+   * - follower_bias
+     - -34.2
+     - -20.0
+     - -11.8
+     - 2.9 (58.4 kHz, 137 deg)
+     - -9.5
+     - -18.0
+     - -23.3
+   * - drain_limit
+     - -69.7
+     - -60.6
+     - -62.4
+     - -55.2
+     - -41.9
+     - -43.7
+     - -47.1
+   * - high_cap
+     - -16.7
+     - -2.7
+     - -16.2
+     - -103.3
+     - -98.7
+     - -108.7
+     - -115.1
+   * - low_catcher_mg
+     - -98.6
+     - -97.3
+     - -103.3
+     - -116.1
+     - -119.6
+     - -119.5
+     - -116.8
+   * - low_catcher_p9
+     - -98.6
+     - -97.4
+     - -102.5
+     - -102.4
+     - -101.8
+     - -100.1
+     - -99.4
+   * - release
+     - -63.5
+     - -109.1
+     - -132.8
+     - -134.9
+     - -120.5
+     - -112.3
+     - -110.2
+   * - limit_a
+     - -42.4
+     - -42.4
+     - -42.4
+     - -43.2
+     - -45.2
+     - -46.6
+     - -47.0
+   * - limit_b
+     - -42.4
+     - -42.4
+     - -42.4
+     - -43.2
+     - -45.2
+     - -46.6
+     - -47.0
+   * - n2_clamp
+     - -37.5
+     - -37.5
+     - -37.5
+     - -37.6
+     - -37.7
+     - -37.8
+     - -37.8
+   * - main_fb
+     - 11.9 (3.94 Hz, 92 deg)
+     - 28.7 (30.5 Hz, 92 deg)
+     - 45.5 (319 Hz, 92 deg)
+     - 66.0 (2.2 kHz, 61 deg)
+     - 76.4 (8.05 kHz, 77 deg)
+     - 73.4 (37.2 kHz, 91 deg)
+     - 74.3 (42.1 kHz, 92 deg)
+
+Every negative inner loop that crosses 0 dB does so with 78 degrees or more, and every positive one
+(drain_limit, limit_a, limit_b, n2_clamp) stays below 0 dB at every frequency, except the low catcher's loop
+at slow_cold, 10 and 20 mA. Cut at MG's gate in region C, that loop holds the main loop's path through the
+catcher as well, and crosses at 186 and 228 kHz with 49.6 and 37.5 degrees, short of 45 degrees at 20 mA
+(pending row catcher_margin); the quiet bench holds the gate still there. For tail_direct at slow_cold and
+100 uA the tool reads -251 degrees, because its phase is unwrapped from 1 Hz, where |T| is -117 dB and the
+phase is noise; the phase of T at the 38.2 kHz crossing is -69 degrees, 110 degrees from 180. The main
+loop at FB crosses with 54 to 94 degrees at tt, 65 to 96 at slow_cold and 61 to 92 at fast_hot over the
+loads of the tables. At slow_cold the operating point fell to the bias core's off state at no load for
+every cut, and at 10 uA for high_cap, low_catcher_mg, low_catcher_p9, release, limit_a and limit_b, so those cells read
+off and were not measured; the quiet bench holds the gate still at both loads there.
+
+9. Light loads on mismatch samples
+==================================
+
+`make quiet-samples` runs the quiet bench at no load and 10 uA on 10 fixed-seed mismatch samples at tt and
+slow_cold (40 runs). On commit e18e1b3 (schematic) every run gave a value and every gate held still: the
+largest ripple about the trend was 0.131 mV (tt, no load, sample 8), with 0.040 mV at tt and 10 uA, 0.010
+mV at slow_cold with no load and 0.016 mV at slow_cold and 10 uA. The same runs put the no-load output
+between 1.178 and 1.221 V at tt (sigma 13.3 mV) and between 1.177 and 1.209 V at slow_cold (sigma 8.4 mV),
+which is the mismatch spread that the accuracy rows are still to judge.

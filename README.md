@@ -7,8 +7,10 @@ OTA's second output holds the pass gate directly. Above a few microamperes a PMO
 from a 1/2000 copy of the load current, takes the gate from the OTA's main output. Where the gate must go
 below the follower's floor (1.4 V supply, 20 mA, slow corner), a low catcher on the main output drives an
 NMOS sink on the gate with a gain of 80, and a high catcher pushes the gate up after a falling load. A soft
-start ramps the OTA's reference side after power-up, so the output follows a ramp instead of slewing. Every
-device is sg13_hv, and the whole regulator is simulated on transistors with the kit's models.
+start ramps the OTA's reference side after power-up, so the output follows a ramp instead of slewing. The
+sensed current reaches the OTA's tail mostly through a 5 kHz low-pass, so that the tail adds bandwidth in
+steady state without closing a fast loop through the follower. Every device is sg13_hv, and the whole
+regulator is simulated on transistors with the kit's models.
 
 ## 1. Block diagram
 
@@ -37,9 +39,9 @@ The cells are listed in the table below.
 |---|---|---|
 | schald_bias | spice/schald_bias.sp | Beta multiplier on rhigh (K = 4, 750 kOhm), start-up, EN, RDY, 50 nA outputs IBP and IBN |
 | schald_core | spice/schald_core.sp | schald_ota, schald_buffer, schald_limit, schald_softstart and Cc |
-| schald_ota | spice/schald_ota.sp | PMOS pair with a third input on SS, folded cascode, tail of 100 nA plus 1.4 times the sensed current up to 1.4 uA, N2 diode clamp and an active clamp that compares N2 with a replica |
+| schald_ota | spice/schald_ota.sp | PMOS pair with a third input on SS, folded cascode, tail of 100 nA plus 1.4 times the sensed current up to 1.4 uA (1.2 times through a 5 kHz rhigh and cap_cmim low-pass, 0.2 times direct), N2 diode clamp and an active clamp that compares N2 with a replica |
 | schald_softstart | spice/schald_softstart.sp | SS ramp from RDY (VOUT at 13 V/ms up to 0.9 V, then 5 V/ms), reset while RDY is low, tail boost flag SB below VOUT 0.9 V |
-| schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 4.3 MOhm to VIN, follower M8 with its drain limit, low catcher into the sink MG, high catcher push capped at 40 times the sensed current, start-up hold, release sink |
+| schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 4.3 MOhm to VIN, follower M8 with its drain limit of 40 times the sensed current over a 0.5 uA floor, low catcher into the sink MG, high catcher push capped at 40 times the sensed current, start-up hold, release sink |
 | schald_limit | spice/schald_limit.sp | Current limit of 2000 VREF / R, one comparator on each sense path, each with its own pull-up on VG |
 | schald_pass | spice/schald_pass.sp | One 8 mm instance, two 1/2000 sense copies and the common-gate stage |
 | schald_divider | spice/schald_divider.sp | 3 MOhm rhigh, 2 um wide, 20 equal units |
@@ -125,50 +127,11 @@ At slow_cold and 1.4 V the sweep finds the bias off at every load, so it gives n
 
 ### 2.2 Inner loops
 
-`make innerloops` measures each inner loop of the architecture (Schald architecture, section 4.1) at its
-own break. A copy of the netlists is cut in series with one terminal of one device, and a 0 V source and a
-0 A current source at the cut carry Tian's two injections, so the DC path stays closed and the operating
-point is that of the closed regulator. The operating point comes from a power-up at the load, handed on as
-`.nodeset` guesses as in the loop bench, and a point whose regulator is off gives no figure. T is the
-return ratio, positive at DC for negative feedback, swept from 1 Hz to 100 MHz at 40 points a decade, and
-its DC value is read at 1 uHz. The run at tt (commit b85b9e8, schematic, 77 points) took 17 min with three
-ngspice runs at a time.
-
-The peak of |T| over the sweep at tt is given in the following table, in dB. Every ISNS loop reads below
--80 dB at DC, because the main loop holds ISNS at the load's share there.
-
-| Loop | Break | 0 | 3 uA | 10 uA | 100 uA | 1 mA | 10 mA | 20 mA |
-|---|---|---|---|---|---|---|---|---|
-| adaptive_tail | xmsa gate, ISNS | -46.4 | 0.5 | 11.4 | 26.5 | 26.7 | -0.2 | -12.9 |
-| follower_bias | xm9n gate, ISNS | -22.4 | -6.6 | 5.2 | -1.1 | -12.4 | -22.7 | -24.8 |
-| drain_limit | xm18 gate, ISNS | -71.8 | -35.8 | -17.5 | -12.3 | -20.3 | -42.0 | -59.4 |
-| high_cap | xmhl gate, ISNS | -3.5 | -104.5 | -104.0 | -100.2 | -97.1 | -110.4 | -117.0 |
-| low_catcher_mg | xmg gate, MGD | -113.4 | -115.3 | -106.1 | -101.6 | -117.4 | -114.9 | -91.1 |
-| low_catcher_p9 | xmlst gate, LCD | -101.9 | -102.5 | -102.5 | -95.0 | -95.1 | -98.3 | -94.3 |
-| release | xmrel gate, REL | -138.4 | -157.2 | -139.1 | -117.6 | -118.0 | -107.1 | -107.0 |
-| limit_a | xmua gate, GA | -42.4 | -42.5 | -42.6 | -33.9 | -43.9 | -43.1 | -45.8 |
-| limit_b | xmub gate, GB | -42.4 | -42.5 | -42.6 | -33.9 | -43.9 | -43.1 | -45.9 |
-| n2_clamp | xmdc gate, CLD | -31.0 | -31.1 | -31.1 | -31.1 | -31.2 | -31.3 | -31.3 |
-| main_fb | xm1 gate, FB | 18.2 | 63.7 | 64.7 | 68.8 | 77.2 | 73.7 | 73.5 |
-
-The inner loops that reach 0 dB cross it as listed below. The phase margin is 180 degrees plus the phase
-of T at the falling crossing.
-
-| Loop | Load | Rising | Falling | Phase margin |
-|---|---|---|---|---|
-| adaptive_tail | 3 uA | 1.07 kHz | 1.48 kHz | 193.7 deg |
-| adaptive_tail | 10 uA | 1.41 kHz | 17.7 kHz | 18.6 deg |
-| adaptive_tail | 100 uA | 2.66 kHz | 171 kHz | -11.8 deg |
-| adaptive_tail | 1 mA | 13.5 kHz | 935 kHz | -62.7 deg |
-| follower_bias | 10 uA | 16.3 kHz | 19 kHz | 55.9 deg |
-
-The adaptive tail is negative feedback within its band (phase of T within 12 degrees of 0 at the peak from
-10 uA to 1 mA) and has no margin at 100 uA and 1 mA, where the regulator cycles. At 3 uA it reaches only
-0.5 dB, with its phase far from 180 degrees, so it does not account for the cycle at that load at tt. The
-catchers, the release sink, the limit comparators and the N2 clamp stay below -30 dB at every load. The
-main loop through the input pair's FB gate is listed for reference and crosses with 35.4 degrees at
-3 uA, 44.1 degrees at 10 uA and 59.2 degrees at 1 mA. The whole table, with the operating point, the DC
-value and sign and the phase at the peak, is written to build/innerloops/tt/table.txt.
+Each inner loop of the gate drive, every copy of the sensed current and every catcher, is measured at its
+own break by `make innerloops` (Tian's two injections at a cut in series with one device terminal, the
+operating point of the closed regulator from a power-up). The tables at the three corners stand in
+doc/design_review.rst, section 8. The stability proof is the quiet bench (section 4), which must hold the
+gate within 5 mV peak to peak at every listed load.
 
 ## 3. Use
 
@@ -176,19 +139,20 @@ The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT, Python 3 with n
 `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off;
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-    make sim       # every regulator bench at tt, figures printed (CORNER=slow_cold for another corner)
+    make sim       # every regulator bench at tt, each figure and miss printed, non-zero exit after a miss
+                   # (CORNER=slow_cold for another corner)
     make test      # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 
 Other targets: `make tables` remakes the gm/ID tables in tables/, `make handoff` prints the hand-off sweep,
 `make innerloops` measures the inner loops at one corner (LOADS=10u,1m and LOOPS=adaptive_tail select a
-part), and `make crossings` and `make regionbc` run the long cases outside CI, whose results stand in
-doc/crossings.md.
+part), and `make crossings`, `make regionbc` and `make quiet-samples` run the long cases outside CI, whose
+results stand in doc/crossings.md and doc/design_review.rst.
 
 ## 4. Verification
 
 The benches are plain ngspice decks in benches/ that share board.inc (the 1 uF capacitor with ESR and 1 nH,
-the 0.1 Ohm and 1 nH supply feed, the 10 kOhm sources of VREF and EN, and a 1 POhm shunt on every node that
-keeps the power-up transient from stopping near VIN 1 V). No bench drives an inner node of
+the 0.1 Ohm and 1 nH supply feed, the 10 kOhm sources of VREF and EN, and a 1 POhm and 1 fF shunt on every
+node that keeps the power-up transient from stopping near VIN 1 V). No bench drives an inner node of
 the regulator. RDY, the start-up hold and every other inner net run as built.
 
 Every DC and AC bench prints its operating point's VOUT, RDY and bias current, and withholds its figures when
@@ -205,10 +169,20 @@ is off is solved again from an earlier instant of its step or at a load up to 0.
 solved is the one listed. schald/loopgain.py turns its output into the phase margin. The step, limit,
 short, start-up and function benches begin with a power-up transient.
 
+Tian's injection at FB breaks the main loop only, so the quiet bench proves that the inner loops hold
+still. After a power-up the load comes on at 1 ms, and the bench waits five and watches three of the
+load's slowest time constants, 20 ms at no load and 9 ms times the square root of 0.45 uA over the load
+above it, with 400 us at least. The window is settled when C dVOUT/dt, from the means of its first and
+last fifth, is below 25 nA. The figure is VG's peak to peak about its trend line over the window, at most
+5 mV (row no_cycle), and a gate that is still but whose output moves is withheld. The largest step is 200
+ns from 1 mA up and grows with the square root of the load below it, because gear damps a small growing
+cycle when its steps are long.
+
 The project's own rows stand beside the specification's in signoff/schald.toml: the current limit with the
 output forced from 0 to 1.16 V (30 mismatch samples at tt), a 10 mOhm short at 1 mA and its
 recovery, start-up into 60 Ohm with EN rising at steady VIN, the loop from 10 uA to 1 mA at tt with 10
-mismatch samples, and the 1, 3 and 10 mA to 20 mA steps across the region B to C change.
+mismatch samples, the 1, 3 and 10 mA to 20 mA steps across the region B to C change, and the quiet bench
+at 0, 3 uA, 10 uA, 100 uA, 1 mA, 10 mA and 20 mA at every corner.
 
 A planted fault, tests/faults/bias_kick_on_pgate.patch, wires the bias cell's start-up kick to the wrong
 gate line, and the bias bench must fail with it.

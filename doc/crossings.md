@@ -50,6 +50,12 @@ circuit (commit c3c2d3c) missed function at ss_cold_2v0 with 1.2636 V at 1 mA af
 The cause was not isolated on that circuit; on this one the quiet bench at that crossing holds still at
 every load (section 2.1).
 
+### 2.1 Quiet bench at ss_cold_2v0
+
+The quiet bench (README, section 4) ran at ss_cold_2v0 at every load of the no_cycle row on commit e18e1b3
+(`signoff sim build/crossings/crossings.toml quiet --corner ss_cold_2v0`, schematic). The gate held still at
+every load, within 7e-5 mV peak to peak about its trend, and the row was met there.
+
 ## 3. Review cases
 
 The review's own cases are rows of signoff/schald.toml under "Review cases". The table below gives each row,
