@@ -79,8 +79,8 @@ destroy all
 * Loop gain at eight points a decade from 10 uA, and at 20 mA
 * ============================================================================
 
-compose backs  values 10 10 60 110 30 160 60 110
-compose nudges values 0 0.001 (-0.001) 0 0.002 0 0.001 (-0.002)
+compose backs  values 10 10 60 110 30 160 60 110 20 40 80 130 100 50
+compose nudges values 0 0.001 (-0.001) 0 0.002 0 0.001 (-0.002) 0.0005 (-0.0005) 0.0015 (-0.0015) (-0.001) 0.002
 
 set wr_singlescale
 set wr_vecnames
@@ -95,10 +95,10 @@ while index le 27
   end
   set indextext = "$&index"
 
-  * At slow_cold Newton's method fails from these guesses at some exact loads,
-  * and above 10 mA, where the output cycles, at some instants of the cycle.
-  * Such a point is solved again from an earlier instant of its step or at a
-  * load up to 0.5 % away, and the load actually solved is the one listed.
+  * At slow_cold Newton's method fails from these guesses at some exact loads
+  * and at some instants of a step. Such a point is solved again from another
+  * instant of its step or at a load up to 0.5 % away, 14 attempts at most,
+  * and the load actually solved is the one listed.
   set found = 0
   let attempt = 0
   while attempt lt length(nudges)

@@ -636,17 +636,18 @@ The loops at fast_hot are given in the following table.
      - 73.4 (37.2 kHz, 91 deg)
      - 74.3 (42.1 kHz, 92 deg)
 
-Every negative inner loop that crosses 0 dB does so with 78 degrees or more, and every positive one
-(drain_limit, limit_a, limit_b, n2_clamp) stays below 0 dB at every frequency, except the low catcher's loop
-at slow_cold, 10 and 20 mA. Cut at MG's gate in region C, that loop holds the main loop's path through the
-catcher as well, and crosses at 186 and 228 kHz with 49.6 and 37.5 degrees, short of 45 degrees at 20 mA
-(pending row catcher_margin); the quiet bench holds the gate still there. For tail_direct at slow_cold and
-100 uA the tool reads -251 degrees, because its phase is unwrapped from 1 Hz, where |T| is -117 dB and the
-phase is noise; the phase of T at the 38.2 kHz crossing is -69 degrees, 110 degrees from 180. The main
-loop at FB crosses with 54 to 94 degrees at tt, 65 to 96 at slow_cold and 61 to 92 at fast_hot over the
-loads of the tables. At slow_cold the operating point fell to the bias core's off state at no load for
-every cut, and at 10 uA for high_cap, low_catcher_mg, low_catcher_p9, release, limit_a and limit_b, so those cells read
-off and were not measured; the quiet bench holds the gate still at both loads there.
+The tail, follower-bias and tail-direct loops cross 0 dB with 78 degrees or more at every corner, and every
+positive loop (drain_limit, limit_a, limit_b, n2_clamp) stays below 0 dB at every frequency. The low catcher's
+cuts are the exception. At slow_cold, 10 and 20 mA, region C, the cut at MG's gate also opens the main loop's
+path through the catcher, and crosses at 186 and 228 kHz with 49.6 and 37.5 degrees, and the cut at xmlst's
+gate crosses with 64.8 and 49.8 degrees. The 37.5 degrees at 20 mA fall short of 45 degrees (pending row
+catcher_margin); the quiet bench holds the gate still there. For tail_direct at slow_cold and 100 uA the tool
+reads -251 degrees, because its phase is unwrapped from 1 Hz, where |T| is -117 dB and the phase is noise; the
+phase of T at the 38.2 kHz crossing is -69 degrees, 110 degrees from 180. The main loop at FB crosses with 54
+to 94 degrees at tt, 65 to 96 at slow_cold and 61 to 92 at fast_hot over the loads of the tables. At slow_cold
+the operating point fell to the bias core's off state at no load for every cut, and at 10 uA for high_cap,
+low_catcher_mg, low_catcher_p9, release, limit_a and limit_b, so those cells read off and were not measured.
+The quiet bench holds the gate still at both loads there.
 
 9. Light loads on mismatch samples
 ==================================

@@ -376,3 +376,12 @@ With the largest step grown for light loads (entry 35), the power-up stopped wit
 sim`, schematic). Both steps were 3.6 and 20 us long there. Fix: a pulse source on a node of its own gives
 breakpoints every 200 ns through the first 500 us, so the power-up runs with short steps whatever the
 load; both cases then ran through (0.032 mV at fast_hot and 3 uA, and every one of the 10 samples).
+
+## 37. Loop bench at slow_cold after the tail's low-pass
+
+In the first clean-clone CI of this circuit (commit 2bd77db) the loop bench found no operating point at
+20 mA at slow_cold with ESR 10 mOhm in any of its 8 attempts, so phase_margin was not measured there and
+CI failed. Adding the low-pass nets (SAG and the seven nodes of its resistor) to the guesses made it worse:
+5.6 mA at ESR 100 mOhm then failed all 14 attempts (`signoff sim`, schematic). Fix: the guesses are left as
+they were, and six more attempts, from other instants of the step and at loads within 0.5 %, are allowed.
+`signoff sim` then found every point at slow_cold, 63.16 and 63.18 degrees.
