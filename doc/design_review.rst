@@ -243,7 +243,7 @@ The class-AB circuit was run through a clean-clone CI, `make crossings`, the loo
 and transient decks, and its netlists were read. The findings on its stability (M7, M8) and the fourth
 reading's cases on them (R19, R22, R23) are listed in the following table. M9 to M13, R20 and R21, on PSRR
 in region C, the no-load balance and accuracy, are not yet repaired. The covering runs are the CI sign-off
-run named in the README (commit CIRUN, schematic) unless the row says otherwise.
+run named in the README (commit 056f48c, schematic) unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1

@@ -49,60 +49,66 @@ The cells are listed in the table below.
 ## 2. Results
 
 The table below is copied from the table of the CI sign-off run (`.ci/run` on a clean clone of commit
-f974210 with an empty HOME, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every
+056f48c with an empty HOME, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every
 figure comes from the schematic (transistors with estimated wire loads, no layout). Worst is the worst value
-over the corners, ESR values, supplies and samples of the row, and a row that is not measured gives no
-figure. The whole of `.ci/run` took 1280 s (21 min 20 s), the configuration 1276 s, and the run ended
-SIGNOFF OPEN. The rows of the current limit ran their 30 samples at tt only. Every row that is not met
-stands in signoff/pending with its best figure and reason. A second clean-clone run on commit 55a6920
-(README, doc/, one pending reason and comments in spice/schald_ota.sp and benches/loop.sp changed) took
-1297 s, the configuration 1293 s, ended SIGNOFF OPEN with exit 0 and gave the same table.
+over the corners, ESR values, supplies, loads and samples of the row, and a row that is not measured gives
+no figure. The whole of `.ci/run` took 1247 s (20 min 47 s), the configuration 1244 s, and the run ended
+SIGNOFF OPEN with exit 0. The rows of the current limit ran their 30 samples at tt only. Every row that is
+not met stands in signoff/pending with its best figure and reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | No-load ground current, bias and divider included | at most 2.5 | 1.6165 | uA | tt | 1.6165 | 1.6165 | met on the schematic |
-| Phase margin, worst load from 10 uA to 20 mA | at least 40 | 44.087 | deg | tt esr=0.01 | 44.087 | 48.635 | met on the schematic |
-| Undershoot, load 1 mA to 20 mA in 1 us | at most 80 | 42.252 | mV | fast_hot esr=0.1 | 34.415 | 42.252 | met on the schematic |
-| Overshoot, load 20 mA to 1 mA in 1 us | at most 80 | 23.685 | mV | fast_hot esr=0.01 | 19.381 | 23.685 | met on the schematic |
-| Settling within 1 percent after the rising load step | at most 30 | 15.5 | us | slow_cold esr=0.01 | 5.4 | 15.5 | met on the schematic |
-| Settling within 1 percent after the falling load step | at most 30 | 37.4 | us | fast_hot esr=0.01 | 21.4 | 37.4 | missed on the schematic |
+| Phase margin, worst load from 10 uA to 20 mA | at least 40 | 60.726 | deg | tt esr=0.01 | 60.726 | 63.178 | met on the schematic |
+| Undershoot, load 1 mA to 20 mA in 1 us | at most 80 | 27.999 | mV | fast_hot esr=0.01 | 26.706 | 27.999 | met on the schematic |
+| Overshoot, load 20 mA to 1 mA in 1 us | at most 80 | 20.138 | mV | slow_cold esr=0.01 | 10.101 | 20.138 | met on the schematic |
+| Settling within 1 percent after the rising load step | at most 30 | 6.1 | us | fast_hot esr=0.1 | 4.25 | 6.1 | met on the schematic |
+| Settling within 1 percent after the falling load step | at most 30 | 11.65 | us | slow_cold esr=0.01 | 0 | 11.65 | met on the schematic |
 | PSRR at 1 kHz, 10 mA load, VIN 1.6 V and 2.0 V | at least 50 |  | dB |  |  |  | not measured |
 | Lowest output over line and load, mean less 3 sigma of mismatch | at least 1.164 |  | V |  |  |  | not measured |
 | Highest output over line and load, mean plus 3 sigma of mismatch | at most 1.236 |  | V |  |  |  | not measured |
-| Time until the output stays within 1 percent | at most 300 | 240.4 | us | slow_cold vdd=1.8 | 123.6 | 240.4 | met on the schematic |
-| Highest output during start-up | at most 1.26 | 1.2157 | V | fast_hot vdd=1.8 | 1.2087 | 1.2157 | met on the schematic |
+| Time until the output stays within 1 percent | at most 300 | 273.8 | us | slow_cold vdd=1.8 | 124.6 | 273.8 | met on the schematic |
+| Highest output during start-up | at most 1.26 | 1.214 | V | fast_hot vdd=1.8 | 1.2073 | 1.214 | met on the schematic |
 | Bias output current after a 1 ms VIN ramp, the cell starting on its own | at least 10 | 33.894 | nA | slow_cold | 33.894 | 85.448 | met on the schematic |
-| Largest output error at 0, 1 and 20 mA after power-up, typical corner | at most 12 | 10.603 | mV | tt | 10.603 | 10.603 | met on the schematic |
-| Largest output error at 0, 1 and 20 mA after power-up | at most 36 | 24.015 | mV | fast_hot | 9.437 | 24.015 | met on the schematic |
+| Largest output error at 0, 1 and 20 mA after power-up, typical corner | at most 12 | 9.457 | mV | tt | 9.457 | 9.457 | met on the schematic |
+| Largest output error at 0, 1 and 20 mA after power-up | at most 36 | 22.898 | mV | fast_hot | 7.819 | 22.898 | met on the schematic |
 | Model phase margin at 10 mA less the transistors', absolute | at most 6 |  | deg |  |  |  | not measured |
-| Undershoot, load 10 uA to 20 mA in 1 us | at most 150 | 89.832 | mV | slow_cold esr=0.01 iload_low=1e-05 | 64.556 | 89.832 | met on the schematic (stretch) |
-| PSRR at 1 MHz, 10 mA load | at least 35 |  | dB |  |  |  | not measured (stretch) |
-| Lowest limited current, output forced from 0 to 1.16 V | at least 26 | 45.48 | mA | tt sample 26 | 45.48 | 51.145 | met on the schematic |
-| Highest limited current, output forced from 0 to 1.16 V | at most 100 | 53.815 | mA | tt sample 29 | 47.773 | 53.815 | met on the schematic |
-| Settled current into a 10 mOhm short | at least 26 | 38.352 | mA | slow_cold | 38.352 | 74.484 | met on the schematic |
-| Settled current into a 10 mOhm short | at most 100 | 74.484 | mA | fast_hot | 38.352 | 74.484 | met on the schematic |
-| Time from the end of a 100 us short until the output stays within 1 percent | at most 300 | 128.7 | us | slow_cold | 45.6 | 128.7 | met on the schematic |
-| EN rising at steady VIN into 60 Ohm, time until VOUT stays within 1.188 to 1.212 V | at most 300 | 278.6 | us | slow_cold | 95.6 | 278.6 | met on the schematic |
+| Undershoot, load 10 uA to 20 mA in 1 us | at most 150 | 91.002 | mV | slow_cold esr=0.01 iload_low=1e-05 | 55.174 | 91.002 | met on the schematic (stretch) |
+| PSRR at 1 MHz, 10 mA load | at least 35 | 31.382 | dB | tt esr=0.1 | 31.382 | 57.24 | missed on the schematic (stretch) |
+| Lowest limited current, output forced from 0 to 1.16 V | at least 26 | 46.259 | mA | tt sample 13 | 46.259 | 51.583 | met on the schematic |
+| Highest limited current, output forced from 0 to 1.16 V | at most 100 | 53.967 | mA | tt sample 28 | 48.564 | 53.967 | met on the schematic |
+| Settled current into a 10 mOhm short | at least 26 | 38.352 | mA | slow_cold | 38.352 | 74.471 | met on the schematic |
+| Settled current into a 10 mOhm short | at most 100 | 74.471 | mA | fast_hot | 38.352 | 74.471 | met on the schematic |
+| Time from the end of a 100 us short until the output stays within 1 percent | at most 300 | 68.4 | us | slow_cold | 31.1 | 68.4 | met on the schematic |
+| Gate ripple peak to peak at constant load after power-up | at most 5 | 0.41095 | mV | fast_hot iq_load=0 | 7.597e-07 | 0.41095 | met on the schematic |
+| EN rising at steady VIN into 60 Ohm, time until VOUT stays within 1.188 to 1.212 V | at most 300 | 279.6 | us | slow_cold | 95.6 | 279.6 | met on the schematic |
 | Phase margin from 10 uA to 1 mA in every mismatch sample, offset between the OTA's two outputs | at least 40 |  | deg |  |  |  | not measured |
-| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.6 and 1.8 V, regions B and C | at most 80 | 39.799 | mV | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 6.6062 | 39.799 | met on the schematic |
-| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.4 V, regions B and C | at most 80 | 42.737 | mV | tt esr=0.1 iload_low=0.001 vdd=1.4 | 7.8014 | 42.737 | met on the schematic |
-| Settling within 1 percent after the rising step, VIN 1.6 and 1.8 V | at most 30 | 9.3 | us | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 0 | 9.3 | met on the schematic |
-| Settling within 1 percent after the rising step, VIN 1.4 V | at most 30 | 9.2 | us | tt esr=0.1 iload_low=0.001 vdd=1.4 | 0 | 9.2 | met on the schematic |
+| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.6 and 1.8 V, regions B and C | at most 80 | 30.825 | mV | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 6.1573 | 30.825 | met on the schematic |
+| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.4 V, regions B and C | at most 80 | 31.578 | mV | tt esr=0.1 iload_low=0.001 vdd=1.4 | 7.3457 | 31.578 | met on the schematic |
+| Settling within 1 percent after the rising step, VIN 1.6 and 1.8 V | at most 30 | 4.7 | us | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 0 | 4.7 | met on the schematic |
+| Settling within 1 percent after the rising step, VIN 1.4 V | at most 30 | 5.25 | us | tt esr=0.1 iload_low=0.001 vdd=1.4 | 0 | 5.25 | met on the schematic |
 
-The soft start brings the start-up time under 300 us at every corner (240.4 us at slow_cold); before it,
-tt took 468.4 us (CI run of af68da6, schematic). The class-AB gate drive takes the gate below the
-follower's floor in region C: the step from 1 to 20 mA at slow_cold and 1.4 V, which undershot by 182.4 mV
-with the follower and second output alone (CI run of 2952928, schematic), now undershoots by at most
-42.3 mV at any corner, and function at slow_cold went from 153.8 to 9.4 mV. An active clamp on N2 takes Cc's
-current after a short, so the recovery at slow_cold is 128.7 us (doc/failures.md, entries 21, 23 and 24).
+The gate drive now holds still at every load: the quiet bench reads at most 0.41 mV of gate ripple (fast_hot,
+no load, where the output is still settling slowly), 0.063 mV at tt with no load, 0.032 mV at fast_hot and 3
+uA, and under 0.0001 mV at every other load and corner of this run, where the first class-AB circuit held 98.5
+to 196 mV at 100 uA and 1 mA and about 33 mV at 3 uA (review runs on commit c3c2d3c, schematic). Most of the
+sensed current reaches the OTA's tail through a 5 kHz low-pass and a seventh stays direct, and M8's drain
+limit has a 0.5 uA floor (doc/failures.md, entries 30 to 34). With the 470 kHz cycle gone, settling_fall reads
+at most 11.65 us against 37.4 us in the CI run of f974210, the loop bench's worst margin rose from 44.09 to
+60.73 degrees, and the recovery from a short at slow_cold fell from 128.7 to 68.4 us. The start-up at
+slow_cold slowed from 240.4 to 273.8 us, still inside 300 us. The class-AB gate drive takes the gate below the
+follower's floor in region C, and the soft start keeps start-up under 300 us at every corner (doc/failures.md,
+entries 20 to 28).
 
-Still missed: settling_fall at tt and fast_hot (37.4 us at fast_hot in this run), because the gate drive
-holds a 470 kHz cycle at 1 mA (entry 26); psrr_1k, where the operating point at slow_cold and 1.6 V lands on
-the bias core's zero-current state; and the accuracy rows, whose dc bench skips its sweeps. A rewrite of the
-dc bench on branch h-dc finds every point in the nominal runs, but at fast_hot the no-load output sits at
-1.242 V (`signoff sim` on that branch, schematic), above the 1.236 V limit, because the pass leaks more at
-no load than the divider draws. In this run signoff noted that some operating points of the loop, psrr, dc
-and startload benches converged only by ngspice's transient fallback.
+Still missed: psrr_1k, where the operating point at slow_cold and 1.6 V lands on the bias core's zero-current
+state; the accuracy rows, whose dc bench skips its sweeps; offset_handoff, whose deck finds no operating
+point; and model_pm, with no model yet. At fast_hot with no load the output rests at 1.255 V after 160 ms
+(quiet bench, `signoff sim`, schematic), above the 1.236 V of accuracy_high, from the second output's rest
+balance, which the 0.5 uA floor worsened from 1.242 V by letting an estimated 30 nA of M8's leakage through
+(entry 33). The low catcher's loop at slow_cold and 20 mA crosses with 37.5 degrees at its own break, short of
+the 45 degrees that the plan asks (doc/design_review.rst, section 8). In this run signoff noted that some
+operating points of the loop, psrr, dc and startload benches converged only by ngspice's transient fallback,
+and that loopbc, which no row uses, was not run.
 
 ### 2.1 Hand-off
 
@@ -165,8 +171,8 @@ solves its own operating point, so the psrr and loop benches compare its pass cu
 and withhold the figure when they differ by more than 1%. The loop bench injects by Tian's method at FB at
 28 loads from 10 uA to 20 mA. Its power-up at 10 uA continues as a transient that steps the load through
 the 28 points, 150 us each, and the state at the end of each step is that point's guess. A point whose op
-is off is solved again from an earlier instant of its step or at a load up to 0.5% away, and the load
-solved is the one listed. schald/loopgain.py turns its output into the phase margin. The step, limit,
+is off is solved again from another instant of its step or at a load up to 0.5% away, 14 attempts at most,
+and the load solved is the one listed. schald/loopgain.py turns its output into the phase margin. The step, limit,
 short, start-up and function benches begin with a power-up transient.
 
 Tian's injection at FB breaks the main loop only, so the quiet bench proves that the inner loops hold

@@ -338,15 +338,16 @@ On top of the low-pass of entry 30, MG at 4 units instead of 8 and xmlst at 6 um
 
 ## 33. A floor under M8's drain limit
 
-On top of the low-pass of entry 30, a fixed 0.5 uA sink from IBP beside xm18 (the floor draws nothing
-while M8 is off) ended the relaxation: function 9.16 mV at tt, 7.92 mV at slow_cold and 22.85 mV at fast_hot,
-and settling_fall at tt fell from 35.7 to 2.85 us (`signoff sim`, schematic). Giving xm18 half of its width on
-the low-passed sense current instead of a floor, so that the limit outlives a short turn-off of MP, brought
-the relaxation back (46.2 mV at tt), because in the relaxation MP conducts only in short pulses and the
-low-passed copy stays near zero. The floor has a cost at fast_hot with no load: M8 leaks about 30 nA at
-VSG 0.22 V, which the 40 x sense limit used to starve, so the no-load output there rests near 1.253 V
-against 1.242 V before and settles with a 20 ms time constant (quiet bench, `signoff sim`, schematic). This
-belongs to the second output's rest balance, which is still to be repaired.
+On top of the low-pass of entry 30, a fixed 0.5 uA sink from IBP beside xm18 (the floor draws nothing while M8
+is off) ended the relaxation: function 9.16 mV at tt, 7.92 mV at slow_cold and 22.85 mV at fast_hot, and
+settling_fall at tt fell from 35.7 to 2.85 us (`signoff sim`, schematic). Giving xm18 half of its width on the
+low-passed sense current instead of a floor, so that the limit outlives a short turn-off of MP, brought the
+relaxation back (46.2 mV at tt), because in the relaxation MP conducts only in short pulses and the low-passed
+copy stays near zero. The floor has a cost at fast_hot with no load: M8 leaks about 30 nA at VSG 0.22 V
+(estimated from D8 and the sinks' triode conductance in a scratch transient), which the 40 x sense limit used
+to starve, so the no-load output there reads 1.255 V after 160 ms against 1.242 V before and settles with a 20
+ms time constant (quiet bench, `signoff sim`, schematic). This belongs to the second output's rest balance,
+which is still to be repaired.
 
 ## 34. The whole sensed current low-passed, region C cycling at slow_cold
 
