@@ -255,8 +255,8 @@ run named in the README (commit 056f48c, schematic) unless the row says otherwis
      - Fix
      - Covered by
    * - M7
-     - constant load after a power-up: VG 98.5 to 196 mV peak to peak at 100 uA and 1 mA (470 kHz at 1 mA),
-       33 mV at 3 uA, at every corner
+     - constant load after a power-up: VG 33 to 196 mV peak to peak at 100 uA and 1 mA at every corner
+       (470 kHz at 1 mA), and about 33 mV at 3 uA at tt and slow_cold
      - blocks stability, settling_fall
      - 1.2 of the 1.4 x sensed current reaches the tail through a 5 kHz low-pass (xmsa) and 0.2 x stays
        direct (xmsf); a 0.5 uA floor under M8's drain limit (xm18f), so that M8 can bring the gate down

@@ -90,15 +90,15 @@ not met stands in signoff/pending with its best figure and reason.
 
 The gate drive now holds still at every load: the quiet bench reads at most 0.41 mV of gate ripple (fast_hot,
 no load, where the output is still settling slowly), 0.063 mV at tt with no load, 0.032 mV at fast_hot and 3
-uA, and under 0.0001 mV at every other load and corner of this run, where the first class-AB circuit held 98.5
-to 196 mV at 100 uA and 1 mA and about 33 mV at 3 uA (review runs on commit c3c2d3c, schematic). Most of the
-sensed current reaches the OTA's tail through a 5 kHz low-pass and a seventh stays direct, and M8's drain
-limit has a 0.5 uA floor (doc/failures.md, entries 30 to 34). With the 470 kHz cycle gone, settling_fall reads
-at most 11.65 us against 37.4 us in the CI run of f974210, the loop bench's worst margin rose from 44.09 to
-60.73 degrees, and the recovery from a short at slow_cold fell from 128.7 to 68.4 us. The start-up at
-slow_cold slowed from 240.4 to 273.8 us, still inside 300 us. The class-AB gate drive takes the gate below the
-follower's floor in region C, and the soft start keeps start-up under 300 us at every corner (doc/failures.md,
-entries 20 to 28).
+uA, and under 0.0001 mV at every other load and corner of this run, where the first class-AB circuit held 33
+to 196 mV at 100 uA and 1 mA over the corners (168 mV at 1 mA at tt) and about 33 mV at 3 uA (review runs on
+commit c3c2d3c, schematic). Most of the sensed current reaches the OTA's tail through a 5 kHz low-pass and a
+seventh stays direct, and M8's drain limit has a 0.5 uA floor (doc/failures.md, entries 30 to 34). With the
+470 kHz cycle gone, settling_fall reads at most 11.65 us against 37.4 us in the CI run of f974210, the loop
+bench's worst margin rose from 44.09 to 60.73 degrees, and the recovery from a short at slow_cold fell from
+128.7 to 68.4 us. The start-up at slow_cold slowed from 240.4 to 273.8 us, still inside 300 us. The class-AB
+gate drive takes the gate below the follower's floor in region C, and the soft start keeps start-up under 300
+us at every corner (doc/failures.md, entries 20 to 28).
 
 Still missed: psrr_1k, where the operating point at slow_cold and 1.6 V lands on the bias core's zero-current
 state; the accuracy rows, whose dc bench skips its sweeps; offset_handoff, whose deck finds no operating
