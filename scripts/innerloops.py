@@ -10,6 +10,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -59,15 +60,21 @@ LOADS = {
     "20m":  20e-3,
 }
 
-# the model and temperature header that signoff sim writes for each corner
-CORNERS = {
-    "tt":        {"mos": "tt", "passives": "typ", "temp": 27, "vdd": 1.8,
-                  "title": "tt, 1.8 V, 27 C"},
-    "slow_cold": {"mos": "ss", "passives": "wcs", "temp": 0,  "vdd": 1.4,
-                  "title": "ss, 1.4 V, 0 C, res wcs, cap wcs, hbt wcs"},
-    "fast_hot":  {"mos": "ff", "passives": "bcs", "temp": 70, "vdd": 2.0,
-                  "title": "ff, 2 V, 70 C, res bcs, cap bcs, hbt bcs"},
-}
+# the corners of the project's copy of the locked limits, as signoff sim sets them
+def read_corners(path=ROOT / "signoff" / "schald.limits.toml"):
+    corners = {}
+    for entry in tomllib.loads(path.read_text())["corner"]:
+        passives = [entry[kind] for kind in ("res", "cap", "hbt") if kind in entry]
+        if len(set(passives)) > 1:
+            raise ValueError(f"corner {entry['name']}: passives differ, {passives}")
+        title = f"{entry['process']}, {entry['vdd']:g} V, {entry['temp']:g} C"
+        title += "".join(f", {kind} {entry[kind]}" for kind in ("res", "cap", "hbt") if kind in entry)
+        corners[entry["name"]] = {"mos": entry["process"], "passives": passives[0] if passives else "typ",
+                                  "temp": entry["temp"], "vdd": entry["vdd"], "title": title}
+    return corners
+
+
+CORNERS = read_corners()
 
 # terminal order of the kit's device subcircuits
 TERMINALS = {
@@ -511,8 +518,8 @@ destroy all
 * Operating point
 * ============================================================================
 
-* Where the regulator cycles, Newton's method can fail from some instants of
-* the cycle, so the op is tried again from earlier instants of the power-up.
+* Newton's method can fail from some instants of the power-up's end, so the
+* op is tried again from earlier instants.
 compose backs values {backs}
 set found = 0
 let attempt = 0
