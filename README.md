@@ -54,7 +54,9 @@ figure comes from the schematic (transistors with estimated wire loads, no layou
 over the corners, ESR values, supplies, loads and samples of the row, and a row that is not measured gives
 no figure. The whole of `.ci/run` took 1247 s (20 min 47 s), the configuration 1244 s, and the run ended
 SIGNOFF OPEN with exit 0. The rows of the current limit ran their 30 samples at tt only. Every row that is
-not met stands in signoff/pending with its best figure and reason.
+not met stands in signoff/pending with its best figure and reason. A second clean-clone run on commit
+ead5947 (README, doc/ and scripts/innerloops.py changed, the last reading its corners from the limits file)
+took 1247 s, the configuration 1245 s, ended SIGNOFF OPEN with exit 0 and gave the same table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
