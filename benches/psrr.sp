@@ -1,64 +1,127 @@
-* Schald supply rejection at 10 mA
+* Schald supply rejection at 10 mA from a transient
+
+* ----------------------------------------------------------------------------
+* psrr.sp    Supply rejection at 1 kHz and 1 MHz, 10 mA
+* ----------------------------------------------------------------------------
 
 .param esr=0.05
+.param t1m=1.5m t1k=1.6m
 .include board.inc
-.include guess.inc
+.include ../spice/schald.sp
 
-* regulator built from its blocks, so that guess.inc names its nets
-xbias  vin 0 en ibp ibn rdy schald_bias
-xcore  vin 0 vref fb vout vg ibp ibn rdy isns isns2 ibc schald_core
-xpass  vin vg vout isns isns2 ibc 0 schald_pass
-xdiv   vout fb 0 schald_divider
-Vsup   vsup  0  dc {vdd} ac 1 pwl(0 0 10u {vdd})
+* ============================================================================
+* Regulator, supply with its ripple, 10 mA
+* ============================================================================
+
+* 10 mV at 1 MHz for 8 us after the power-up, then 10 mV at 1 kHz for three
+* periods. The first 3 us and the first period let the response settle, and
+* the figures come from the whole periods after them. The second 1 MHz source
+* cancels the first after eight periods.
+xdut   vin vout vref en 0 schald
+Vramp  vsup0  0      pwl(0 0 10u {vdd})
+V1meg  vsup1  vsup0  sin(0 10m 1meg {t1m})
+V1megx vsup2  vsup1  sin(0 -10m 1meg {t1m + 8u})
+V1k    vsup   vsup2  sin(0 10m 1k {t1k})
 Rload  vout  0  120                 ; 10 mA at 1.2 V
 
-xprobe probe ibp 0 0 sg13_hv_nmos w=2u l=4u
+* bias probe, a copy of the core's 50 nA reference diode
+xprobe probe xdut.ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
 
+* Breakpoints every 200 ns through the first 100 us keep the power-up's steps
+* short, since longer ones stop with timestep too small. The node touches
+* nothing else.
+Vgrid  grid_n  0  pulse(0 1 0 200n 200n 0 400n 250)
+Rgrid  grid_n  0  1meg
+
 .options method=gear reltol=1e-4
+.save v(vout) v(vin) v(xdut.vg) v(xdut.rdy) i(vprobe)
 
 .control
 set num_threads = 1
-* The circuit powers up from a 10 us VIN ramp; its end is Newton's guess.
-tran 1u 5m
-source $ROOT/benches/guess.ctl
-op
-let vout_op_v = v(vout)
-let rdy_op_v = v(rdy)
-let vin_op_v = v(vin)
-let ibias_op_na = -1e9*i(vprobe)
+* 1.5m and 1.6m below are t1m and t1k; change them together
+tran 1u 4.6m 0 1u
+
+* ============================================================================
+* Regulator state before the ripple
+* ============================================================================
+
+meas tran vout_op_v avg v(vout)     from=1.40m to=1.50m
+meas tran rdy_op_v  avg v(xdut.rdy) from=1.40m to=1.50m
+meas tran vin_op_v  avg v(vin)      from=1.40m to=1.50m
+meas tran ibias_op  avg i(vprobe)   from=1.40m to=1.50m
+meas tran vout_a    avg v(vout)     from=1.30m to=1.35m
+meas tran vout_b    avg v(vout)     from=1.45m to=1.50m
+let ibias_op_na = -1e9*ibias_op
+let drift_na = 1e9*1u*abs(vout_b - vout_a)/150u
 echo "vout_op_v = $&vout_op_v"
 echo "rdy_op_v = $&rdy_op_v"
 echo "ibias_op_na = $&ibias_op_na"
-let ipass = @n.xpass.xmp.nsg13_hv_pmos[ids]
-set ipass_op = "$&ipass"
-
-* An operating point with the regulator off reads as a large rejection. The state
-* is judged by its values.
+echo "drift_na = $&drift_na"
 set good = 1
 if (abs(vout_op_v - 1.2) gt 0.06) or (rdy_op_v lt vin_op_v/2) or (ibias_op_na lt 10)
   set good = 0
 end
 
-ac dec 20 10 10meg
+* ============================================================================
+* Projection on whole periods
+* ============================================================================
 
-* The ac solves its own op. One that lands elsewhere than the op checked above
-* would give the rejection of another state, so the pass current must agree.
-let ipass = @n.xpass.xmp.nsg13_hv_pmos[ids]
-let drift = abs(ipass - ($ipass_op))
-if drift gt 0.01*abs($ipass_op) + 1n
-  set good = 0
-  echo "ac operating point differs from the op (pass current $ipass_op and $&ipass A)"
+* VIN, VOUT and VG are projected on the sine and cosine of each ripple over
+* whole periods of the raw time points, by the trapezoid rule. The sine is
+* first made orthogonal to a straight line over the window, so that a slow
+* drift of VOUT is not read as ripple.
+let n = length(time)
+let later = time[1,n-1]
+let earlier = time[0,n-2]
+let dt = later - earlier
+let tm = (later + earlier)/2
+let w_vin = (v(vin)[1,n-1] + v(vin)[0,n-2])/2
+let w_vout = (v(vout)[1,n-1] + v(vout)[0,n-2])/2
+let w_vg = (v(xdut.vg)[1,n-1] + v(xdut.vg)[0,n-2])/2
+
+* 1 MHz, five periods after three; 1 kHz, two periods after one
+compose freqs  values 1meg 1k
+compose starts values 1.5m 1.6m
+compose from   values 1.503m 2.6m
+compose to     values 1.508m 4.6m
+let k = 0
+while k lt 2
+  let f = freqs[k]
+  let mask = dt*(tm ge from[k])*(tm lt to[k])
+  let span = mean(mask)
+  let trend = tm - mean(mask*tm)/span
+  let s = sin(2*pi*f*(tm - starts[k]))
+  let c = cos(2*pi*f*(tm - starts[k]))
+  let s = s - mean(mask*s*trend)/mean(mask*trend*trend)*trend
+  let ss = mean(mask*s*s)
+  let cc = mean(mask*c*c)
+  foreach node vin vout vg
+    let w = w_$node - mean(mask*w_$node)/span
+    let sin_$node = mean(mask*w*s)/ss
+    let cos_$node = mean(mask*w*c)/cc
+  end
+  let amp_vin = sqrt(sin_vin^2 + cos_vin^2)
+  let amp_vout = sqrt(sin_vout^2 + cos_vout^2)
+  if k eq 0
+    let psrr_1m = 20*log10(amp_vin/amp_vout)
+  else
+    let psrr_1k = 20*log10(amp_vin/amp_vout)
+    let follow_1k = sin_vg/sin_vin
+    let quadrature_1k = cos_vg/sin_vin
+  end
+  let k = k + 1
 end
-let rejection = -db(v(vout))
-meas ac psrr_1k  find rejection at=1k
-meas ac psrr_1m  find rejection at=1meg
+
+* share of the supply ripple that the gate follows at 1 kHz, a design aid
+echo "vg_follow_1k = $&follow_1k"
+echo "vg_quadrature_1k = $&quadrature_1k"
 
 if $good eq 1
   echo "psrr_1k_db = $&psrr_1k"
   echo "psrr_1m_db = $&psrr_1m"
 else
-  echo "regulator off at the operating point, rejection not measured"
+  echo "regulator off before the ripple, rejection not measured"
 end
 .endc
 
