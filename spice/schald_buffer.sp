@@ -14,11 +14,17 @@ xmpuc  VG   PCAS PU   VIN  sg13_hv_pmos w=60u  l=1u  ; cascode
 
 * sink copies the folding sinks, cascoded so VG is referred to VIN
 xmsk   SK   NF   VSS  VSS  sg13_hv_nmos w=48u  l=2u  ; 3 x tail, matches the resting push
-xmsx   SK   IBP  VSS  VSS  sg13_hv_nmos w=5u   l=4u  ; fixed 125 nA for R2, so the excess does not grow with the tail
 xmskc  VG   NCAS SK   VSS  sg13_hv_nmos w=80u  l=1u  ; cascode
 
-* RO2 to VIN, so the gate pole stays above the light-load crossover
-xr2a   VIN  R2A  VSS rhigh w=0.5u l=145u             ; ten equal segments, 4.3 MOhm in all
+* RO2 returns to a replica of the gate at no load, so that it carries no
+* current there and the push and sink rest balanced whatever VSG the pass
+* device needs. A fixed sink against RO2 to VIN left the pair steered by the
+* VSG of each corner.
+xmrr   VR   VR   VIN  VIN  sg13_hv_pmos w=924u l=0.45u ng=231  ; MP's length and fingers, 50 nA at MP's no-load density of 0.43 uA in 8 mm
+xmrs   VR   IBP  VSS  VSS  sg13_hv_nmos w=1u   l=4u  ; half unit; the high catcher's reference draws the other 25 nA
+
+* RO2, so the gate pole stays above the light-load crossover
+xr2a   VR   R2A  VSS rhigh w=0.5u l=145u             ; ten equal segments, 4.3 MOhm in all
 xr2b   R2A  R2B  VSS rhigh w=0.5u l=145u
 xr2c   R2B  R2C  VSS rhigh w=0.5u l=145u
 xr2d   R2C  R2D  VSS rhigh w=0.5u l=145u
@@ -66,12 +72,14 @@ xmgsw  MGS  RDY  VSS  VSS  sg13_hv_nmos w=20u  l=0.45u  ; MG off until the bias 
 * High catcher, PMOS push on VG after a falling load
 * ============================================================================
 
-* clamp reference, 25 nA
+* Clamp reference, 25 nA, taken from the replica of the no-load gate, so that
+* N1's high clamp tracks VG at no load and M8 is off there at every corner. A
+* clamp referred to VIN left M8 at VSG 0.25 V and 134 nA at fast_hot.
 xmhr   HREF IBP  VSS  VSS  sg13_hv_nmos w=1u   l=4u  ; half unit
-xmhrd  HREF HREF VIN  VIN  sg13_hv_pmos w=0.5u l=8u  ; narrow long diode, 1/160 of the catcher
+xmhrd  HREF HREF VR   VR   sg13_hv_pmos w=0.5u l=8u  ; narrow long diode
 
-* catcher conducts the OTA's excess push once N1 rises near VIN - 0.2 V
-xmhc   HCD  HREF N1   N1   sg13_hv_pmos w=10u  l=1u  ; own NWell on N1, 160 x the reference
+* catcher conducts the OTA's excess push once N1 rises near the no-load gate
+xmhc   HCD  HREF N1   N1   sg13_hv_pmos w=1u   l=8u  ; own NWell on N1, twice the reference, so N1 rests near the no-load gate and M8 is off
 xmhcd  HCD  HCD  VSS  VSS  sg13_hv_nmos w=1u   l=1u  ; catcher diode
 
 * gain of 20, capped at 40 x the sensed current so it is off at no load
