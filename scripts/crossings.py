@@ -19,7 +19,11 @@ CROSSINGS = [
     ("ff_hot_wcs",      "ff", 2.0, 70, "wcs"),
 ]
 
-BENCHES = ["bias", "function"]
+BENCHES = ["bias", "function", "psrr", "psrrterms"]
+
+# supply rejection is specified from 1.6 V up, so a crossing below runs at 1.6 V
+REJECTION = {"psrr", "psrrterms"}
+REJECTION_VDD = 1.6
 
 
 def write_config():
@@ -48,16 +52,18 @@ def commit():
     return head + (" with local changes" if dirty else "")
 
 
-def run(bench, corner):
+def run(bench, corner, vdd):
     folder = OUT / f"{bench}.{corner}"
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench,
                "--corner", corner, "--samples", "0", "--out", str(folder.relative_to(ROOT))]
+    if bench in REJECTION and vdd < REJECTION_VDD:
+        command += ["--at", f"vdd={REJECTION_VDD}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (OUT / f"{bench}.{corner}.log").write_text(output)
 
     figures = [line.split(":", 1)[1].strip() for line in output.splitlines()
-               if line.startswith(f"{bench} {corner}:")]
+               if line.startswith(f"{bench} {corner}") and ":" in line]
     rows = [line.strip() for line in output.splitlines() if line.startswith("row ")]
     return result.returncode, figures, rows, folder
 
@@ -70,7 +76,7 @@ def main():
 
     for name, process, vdd, temp, passives in CROSSINGS:
         for bench in BENCHES:
-            code, figures, rows, folder = run(bench, name)
+            code, figures, rows, folder = run(bench, name, vdd)
             print(f"== {bench} at {name}, exit {code}")
             for line in figures + rows:
                 print(f"   {line}")

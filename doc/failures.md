@@ -386,3 +386,46 @@ CI failed. Adding the low-pass nets (SAG and the seven nodes of its resistor) to
 5.6 mA at ESR 100 mOhm then failed all 14 attempts (`signoff sim`, schematic). Fix: the guesses are left as
 they were, and six more attempts, from other instants of the step and at loads within 0.5 %, are allowed.
 `signoff sim` then found every point at slow_cold, 63.16 and 63.18 degrees.
+
+## 38. RO2 to a replica of the no-load gate, high clamp still referred to VIN
+
+With the fixed 125 nA sink removed and RO2 returned to a PMOS diode of MP's length and fingers at MP's no-load
+density (50 nA in 924 um, VR), the no-load output at fast_hot fell from 1.255 to 1.2229 V after 160 ms, and tt
+read 1.2000 V (quiet bench, `signoff sim`, schematic). The rest of the error came from M8: N1 rested on the high
+clamp at 1.61 V, 0.39 V below VIN, while VG sat at 1.858 V, so M8 ran at VSG 0.25 V and carried 134 nA through
+the 0.86 uA floor under its drain limit. The pair stood 21 nA apart to push that back (probes on the same deck).
+Fix: the high clamp's reference diode takes its 25 nA from VR instead of VIN, so the clamp follows the no-load
+gate (entry 39).
+
+## 39. High catcher's clamp device at four times the reference's W/L
+
+With the clamp reference on VR, a catcher of 1 um by 4 um (four times the 0.5 um by 8 um diode's W/L) still
+left N1 0.237 V below VG at fast_hot, M8 at 105 nA and VOUT at 1.2124 V. The long narrow diode runs in moderate
+inversion at 25 nA and the shorter catcher near weak inversion, so their VSG differ by 0.23 V rather than the
+55 mV that a weak-inversion estimate gave. Fix: the catcher is two widths of the diode at the same length (1 um
+by 8 um), so N1 rests near VR. The no-load output then read 1.2072 V at fast_hot, 1.2001 V at tt and 1.2000 V at
+slow_cold, and the step bench at fast_hot and 10 mOhm gave 10.8 mV overshoot and no settling time after the fall.
+
+## 40. Supply rejection in region C, a larger adaptive tail
+
+At slow_cold, 1.6 V and 10 mA the transient psrr bench read 30.3 dB. The psrrterms bench (FB held after the
+power-up) gave an open-loop rejection of 5.9 dB with the gate following VIN by 0.972 in phase and 0.047 in
+quadrature, gmp 94 mS and gds 1.21 mS, so |gmp (1 - a) + gds| is near 5.8 mS against the gds of 1.2 mS alone.
+The loop bench gave 24.4 dB of loop gain at 1 kHz with -87 degrees, an integrator set by Cc and the capped tail.
+The tail's cap raised from 1.4 to 5.6 uA gave 35.0 dB: the tail reached only 3.1 uA, with its node 0.36 V
+below VIN (probes on the same deck). Not kept.
+
+## 41. Supply rejection in region C, a wider follower
+
+M8 at 300 um instead of 100 um, to lower the follower's floor so that 10 mA at slow_cold and 1.6 V stays nearer
+region B, gave 33.7 dB. M8 and MG then shared the gate (0.9 and 0.4 uA in the run of entry 40's cap), and the
+gate's following of VIN did not improve. Not kept.
+
+## 42. Supply rejection in region C, both, with the tail's mirror widened
+
+The cap at 5.6 uA with the tail mirror (xmpa, xmta, xmtar) four times wider for headroom, and M8 at 300 um,
+gave 37.4 dB, the best of the three. psrrterms put the open-loop rejection at 3.8 dB (a = 0.960 in phase and
+0.058 in quadrature), so the loop gain at 1 kHz rose by about 9 dB to 33.6 dB and the gate drive lost 2 dB.
+Twenty more decibels of loop gain at 1 kHz would put the crossover near 170 kHz, against region C's gate pole
+k gmp Cc/(CG CL) near 290 kHz at this load, and the gate would have to follow VIN to within 0.6 % of 1 + gds/gmp
+for the other route. Not kept; psrr_1k at slow_cold and 1.6 V stays pending.
