@@ -429,3 +429,18 @@ gave 37.4 dB, the best of the three. psrrterms put the open-loop rejection at 3.
 Twenty more decibels of loop gain at 1 kHz would put the crossover near 170 kHz, against region C's gate pole
 k gmp Cc/(CG CL) near 290 kHz at this load, and the gate would have to follow VIN to within 0.6 % of 1 + gds/gmp
 for the other route. Not kept; psrr_1k at slow_cold and 1.6 V stays pending.
+
+## 43. Supply rejection in region C, a low RO2
+
+RO2 cut from ten segments to one (about 430 kOhm), so that a VIN-referred conductance of about 2 uS would hold
+VG to VIN against the 2 pF wire load and MG, gave 28.5 dB. The open-loop following did not move (a = 0.962 in
+phase and 0.056 in quadrature, psrrterms), so RO2 is not the admittance that refers VG in region C: the inner
+loops through the sensed current and M8, whose source follower holds VG with 33 uS to a clamped N1, set it.
+Not kept.
+
+## 44. Supply rejection in region C, a tail ten times larger
+
+The cap at 14 uA, the adaptive copy at 3 times the sensed current (xmsa 28 um) and the tail mirror ten times
+wider gave no psrr figure: the transient at slow_cold and 1.6 V had not reached 1.5 ms after 5 minutes and was
+stopped, and psrrterms read a gate moving 6.4 times VIN in antiphase with FB held, so an inner loop was no longer
+damped. Not kept.
