@@ -40,9 +40,13 @@ pending:
 tables:
 	$(PYTHON) scripts/devtables.py
 
-# which device holds the gate across the load sweep
+# which device holds the gate at light loads, each load after its own power-up
+HANDOFF_LOADS := 0,1e-6,3e-6,1e-5,3e-5,1e-4,3e-4,1e-3
 handoff:
-	$(PYTHON) scripts/handoff.py
+	@for corner in tt slow_cold fast_hot; do \
+	  signoff sim signoff/schald.toml handoff --corner $$corner --at iq_load=$(HANDOFF_LOADS) \
+	    $(if $(JOBS),-j $(JOBS)) --out build/handoff/$$corner; \
+	done
 
 # each inner loop at its own break (LOADS=10u,1m and LOOPS=adaptive_tail select)
 innerloops:
