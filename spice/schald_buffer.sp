@@ -2,7 +2,7 @@
 * schald_buffer.sp    Gate drive: follower, second output, limit, release
 * ----------------------------------------------------------------------------
 
-.subckt schald_buffer VIN VSS VOUT VG N1 PL NF NCAS PCAS IBP IBN ISNS RDY IBC
+.subckt schald_buffer VIN VSS VOUT VG N1 PL NF NCAS PCAS IBP IBN ISNS RDY IBC P9 LCD MGD HP D8 MGS HREF HCD
 
 * ============================================================================
 * Second output, holds VG at light load

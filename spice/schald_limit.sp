@@ -2,7 +2,7 @@
 * schald_limit.sp    Output current limit on the pass gate
 * ----------------------------------------------------------------------------
 
-.subckt schald_limit VIN VSS VREF VG ISNS ISNS2 IBP IBN
+.subckt schald_limit VIN VSS VREF VG ISNS ISNS2 IBP IBN GA GB SA
 
 * Each sensed current runs into rhigh and is compared with VREF, so the limit
 * is 2000 VREF / R. Each comparator has its own pull-up on VG, so the larger

@@ -2,7 +2,7 @@
 * schald_ota.sp    Folded-cascode OTA with capped adaptive tail
 * ----------------------------------------------------------------------------
 
-.subckt schald_ota VIN VSS INP INN N1 N2 PL NF NCAS PCAS IBP IBN ISNS SS SB
+.subckt schald_ota VIN VSS INP INN N1 N2 PL NF NCAS PCAS IBP IBN ISNS SS SB PA TAIL CAP
 
 * ============================================================================
 * Bias references
