@@ -107,8 +107,8 @@ def test_every_listed_loop_breaks_in_the_netlists(tmp_path):
     assert cuts["tail_direct"].driving == "isns"
     assert cuts["adaptive_tail"].driven == "xcore.xota.brk_xmsa_g"
     assert cuts["adaptive_tail"].vsource == "v.xcore.xota.vbrk_xmsa"
-    assert cuts["low_catcher_mg"].driving == "xcore.xbuf.mgd"
-    assert cuts["limit_a"].driving == "xcore.xlim.ga"
+    assert cuts["low_catcher_mg"].driving == "xcore.mgd"
+    assert cuts["limit_a"].driving == "xcore.ga"
     assert cuts["n2_clamp"].driving == "xcore.xota.cld"
 
     # only the named file changes, by the device line and two sources
