@@ -59,10 +59,11 @@ innerloops:
 crossings:
 	$(PYTHON) scripts/crossings.py
 
-# loop and steps across the region B to C change
+# loop and steps across the region B to C change, the loop from 0.1 mA at 16 points a decade
+REGIONBC_LOADS := --at loop_from=1e-4 --at loop_per_decade=16
 regionbc:
-	signoff sim signoff/schald.toml loopbc --corner slow_cold --at vdd=1.6,1.8 --out build/regionbc/loop_slow_cold
-	signoff sim signoff/schald.toml loopbc --corner tt --at vdd=1.4 --out build/regionbc/loop_tt
+	signoff sim signoff/schald.toml loopbc --corner slow_cold --at vdd=1.6,1.8 $(REGIONBC_LOADS) --out build/regionbc/loop_slow_cold
+	signoff sim signoff/schald.toml loopbc --corner tt --at vdd=1.4 $(REGIONBC_LOADS) --out build/regionbc/loop_tt
 	signoff sim signoff/schald.toml step --corner slow_cold --out build/regionbc/step_slow_cold
 	signoff sim signoff/schald.toml step --corner tt --out build/regionbc/step_tt
 

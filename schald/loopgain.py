@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy as np
 
 LOADS_FILE = "loop_loads.txt"
+DECK_LOG = "run.log"
+WITHHELD = "loop gain not measured:"
 LOADS_HEADER = ["index", "load_a"]
 LOOP_FILE = re.compile(r"loop_(\d+)\.txt")
 LOOP_COLUMNS = 9
@@ -215,10 +217,25 @@ def _interpolate_crossing(log_frequency, magnitude_db, phase, k):
 # Folder analysis
 # ============================================================================
 
+def withheld_reason(directory):
+    """The deck's own line when it stopped before listing any load."""
+    log = Path(directory) / DECK_LOG
+    if not log.is_file():
+        return None
+    for line in log.read_text(errors="replace").splitlines():
+        if line.strip().startswith(WITHHELD):
+            return line.strip()
+    return None
+
+
 def analyze(directory):
     directory = Path(directory)
     if not directory.is_dir():
         raise LoopDataError(f"{directory}: folder is missing")
+    if not (directory / LOADS_FILE).is_file():
+        reason = withheld_reason(directory)
+        if reason:
+            raise LoopDataError(f"{directory}: {reason}")
     loads = read_loads(directory)
 
     on_disk = {int(match.group(1)) for match in

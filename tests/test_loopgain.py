@@ -161,6 +161,16 @@ def test_refused(name, message, capsys):
     assert figures == {}
 
 
+def test_deck_reason_repeated_when_no_load_is_listed(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(
+        "guess nets missing from the netlist: xcore.n1\n"
+        "loop gain not measured: the netlist lacks the guess nets xcore.n1\n")
+    code, figures, captured = run(tmp_path, capsys)
+    assert code != 0
+    assert "the netlist lacks the guess nets xcore.n1" in captured.err
+    assert figures == {}
+
+
 def test_missing_folder(tmp_path, capsys):
     code, _, captured = run(tmp_path / "absent", capsys)
     assert code != 0
