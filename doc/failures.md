@@ -386,3 +386,27 @@ CI failed. Adding the low-pass nets (SAG and the seven nodes of its resistor) to
 5.6 mA at ESR 100 mOhm then failed all 14 attempts (`signoff sim`, schematic). Fix: the guesses are left as
 they were, and six more attempts, from other instants of the step and at loads within 0.5 %, are allowed.
 `signoff sim` then found every point at slow_cold, 63.16 and 63.18 degrees.
+
+## 38. Guesses on the labelled nets alone
+
+The drawn core keeps only the nets it labels at the level of schald_core, so the guess list was cut to the
+top-level nets, the nets inside xbias and xpass and the core's own nets (N1, N2, PL, NF, NCAS, PCAS, SS, SB), 32
+in all, down from 61. With the default 100 Newton iterations the loop bench at tt and ESR 10 mOhm took 9 min
+4 s against 1 min 17 s before: 72 op attempts for 28 points, 45 of them ended in failed source stepping, and
+the 13.3 mA point found none in 14 attempts (`signoff sim`, schematic). A scratch deck that solved one op a point
+showed that the 29 inner nets alone were not the cause. At slow_cold, from 10 us before each step's end, 5
+of 10 points came out on with the 32 nets and 6 of 10 with all 61, and with 1000 Newton iterations 7 of 10
+in both cases. Fix: itl1 = 1000 in the loop bench, and more nets brought up to the core's level (entry 39).
+
+## 39. Too few core-level guess nets in region C at tt
+
+With itl1 = 1000, the limit's comparator outputs GA and GB and its resistor node SA as core-level nets made
+Newton's method converge directly at 17 of 18 points at tt instead of 14 (scratch deck, one attempt a
+point), but the loop bench at tt still found no point at 13.3 mA in its 14 attempts: every op fell to the
+bias core's zero-current state (`signoff sim`, schematic, ESR 10 mOhm). Adding the catcher's diode nodes LCD
+and MGD and the follower bias gate P9 left 13.3 mA off and took 10 mA six attempts, and adding the high
+catcher's diode node HP and the adaptive tail's mirror gate PA left 13.3 mA off. Cause: the change from
+region B to C lies there at tt, and ngspice starts every net without a guess at 0 V, which turns on each
+PMOS whose gate net is missing. Fix: D8, MGS, HREF and HCD of the buffer and TAIL and CAP of the OTA became
+core-level nets as well (46 guess nets in all). The loop bench then solved each of the 28 points at tt in its
+first attempt (61 s) and needed 36 attempts for 28 points at slow_cold (3 min 4 s).
