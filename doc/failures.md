@@ -410,3 +410,12 @@ region B to C lies there at tt, and ngspice starts every net without a guess at 
 PMOS whose gate net is missing. Fix: D8, MGS, HREF and HCD of the buffer and TAIL and CAP of the OTA became
 core-level nets as well (46 guess nets in all). The loop bench then solved each of the 28 points at tt in its
 first attempt (61 s) and needed 36 attempts for 28 points at slow_cold (3 min 4 s).
+
+## 40. Offset row on the shared loop deck
+
+The offset row on the loop deck (10 uA to 1 mA, 10 samples at tt) gave 58.2 and 55.1 degrees in samples 5
+and 8 and 0 degrees in samples 2, 3, 4, 6, 9 and 10, where the reader sees a reversed loop sign at every
+load as in entry 19. In samples 1 and 7 the power-up stopped with 'timestep too small' near 110 us on VOUT,
+and every op then started from the truncated transient and found the regulator off, 14 attempts a point
+(`signoff sim`, schematic, 5 min 45 s with two jobs). Not fixed: the deck must stop at once when its
+transient ends early, and the power-up of those samples must run through.
