@@ -444,3 +444,36 @@ The cap at 14 uA, the adaptive copy at 3 times the sensed current (xmsa 28 um) a
 wider gave no psrr figure: the transient at slow_cold and 1.6 V had not reached 1.5 ms after 5 minutes and was
 stopped, and psrrterms read a gate moving 6.4 times VIN in antiphase with FB held, so an inner loop was no longer
 damped. Not kept.
+
+## 45. Guesses on the labelled nets alone
+
+The drawn core keeps only the nets it labels at the level of schald_core, so the guess list was cut to the
+top-level nets, the nets inside xbias and xpass and the core's own nets (N1, N2, PL, NF, NCAS, PCAS, SS, SB), 32
+in all, down from 61. With the default 100 Newton iterations the loop bench at tt and ESR 10 mOhm took 9 min
+4 s against 1 min 17 s before: 72 op attempts for 28 points, 45 of them ended in failed source stepping, and
+the 13.3 mA point found none in 14 attempts (`signoff sim`, schematic). A scratch deck that solved one op a point
+showed that the 29 inner nets alone were not the cause. At slow_cold, from 10 us before each step's end, 5
+of 10 points came out on with the 32 nets and 6 of 10 with all 61, and with 1000 Newton iterations 7 of 10
+in both cases. Fix: itl1 = 1000 in the loop bench, and more nets brought up to the core's level (entry 46).
+
+## 46. Too few core-level guess nets in region C at tt
+
+With itl1 = 1000, the limit's comparator outputs GA and GB and its resistor node SA as core-level nets made
+Newton's method converge directly at 17 of 18 points at tt instead of 14 (scratch deck, one attempt a
+point), but the loop bench at tt still found no point at 13.3 mA in its 14 attempts: every op fell to the
+bias core's zero-current state (`signoff sim`, schematic, ESR 10 mOhm). Adding the catcher's diode nodes LCD
+and MGD and the follower bias gate P9 left 13.3 mA off and took 10 mA six attempts, and adding the high
+catcher's diode node HP and the adaptive tail's mirror gate PA left 13.3 mA off. Cause: the change from
+region B to C lies there at tt, and ngspice starts every net without a guess at 0 V, which turns on each
+PMOS whose gate net is missing. Fix: D8, MGS, HREF and HCD of the buffer and TAIL and CAP of the OTA became
+core-level nets as well (46 guess nets in all). The loop bench then solved each of the 28 points at tt in its
+first attempt (61 s) and needed 36 attempts for 28 points at slow_cold (3 min 4 s).
+
+## 47. Offset row on the shared loop deck
+
+The offset row on the loop deck (10 uA to 1 mA, 10 samples at tt) gave 58.2 and 55.1 degrees in samples 5
+and 8 and 0 degrees in samples 2, 3, 4, 6, 9 and 10, where the reader sees a reversed loop sign at every
+load as in entry 19. In samples 1 and 7 the power-up stopped with 'timestep too small' near 110 us on VOUT,
+and every op then started from the truncated transient and found the regulator off, 14 attempts a point
+(`signoff sim`, schematic, 5 min 45 s with two jobs). Not fixed: the deck must stop at once when its
+transient ends early, and the power-up of those samples must run through.
