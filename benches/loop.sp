@@ -39,6 +39,12 @@ Bload  vout 0    i=v(vout)*pow(10, v(loadexp))/1.2
 xprobe probe ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0   dc 0.6
 
+* Breakpoints every 200 ns through the first 500 us keep the power-up's steps
+* short; with 4 us steps some mismatch samples stopped with timestep too small
+* near 110 us. The node touches nothing else.
+Vgrid  grid_n  0  pulse(0 1 0 200n 200n 0 400n 1250)
+Rgrid  grid_n  0  1meg
+
 .options method=gear reltol=1e-4
 
 * Newton's method needs up to several hundred iterations here from guesses on
@@ -69,11 +75,19 @@ set num_threads = 1
 let tstop = loop_power + loop_last*loop_dwell + 50u
 tran 1u $&tstop 0 4u
 set tranplot = $curplot
+let tran_short = time[length(time) - 1] lt tstop - 1u
+set tran_short = "$&tran_short"
+let tran_last = time[length(time) - 1]
+set tran_end = "$&tran_last"
 source $ROOT/benches/guess.ctl
 
 if $#guess_lost gt 0
   echo "loop gain not measured: the netlist lacks the guess nets $guess_lost"
-else
+end
+if $tran_short eq 1
+  echo "loop gain not measured: the power-up transient stopped at $tran_end s"
+end
+if ($#guess_lost eq 0) and ($tran_short eq 0)
   setplot $tranplot
   set guessvectors = ( )
   foreach node $guessnodes
