@@ -76,10 +76,10 @@ xmgsw  MGS  RDY  VSS  VSS  sg13_hv_nmos w=20u  l=0.45u  ; MG off until the bias 
 * N1's high clamp tracks VG at no load and M8 is off there at every corner. A
 * clamp referred to VIN left M8 at VSG 0.25 V and 134 nA at fast_hot.
 xmhr   HREF IBP  VSS  VSS  sg13_hv_nmos w=1u   l=4u  ; half unit
-xmhrd  HREF HREF VR   VR   sg13_hv_pmos w=0.5u l=8u  ; narrow long diode
+xmhrd  HREF HREF VR   VR   sg13_hv_pmos w=1u   l=8u  ; long diode, two units
 
 * catcher conducts the OTA's excess push once N1 rises near the no-load gate
-xmhc   HCD  HREF N1   N1   sg13_hv_pmos w=1u   l=8u  ; own NWell on N1, twice the reference, so N1 rests near the no-load gate and M8 is off
+xmhc   HCD  HREF N1   N1   sg13_hv_pmos w=0.5u l=8u  ; own NWell on N1, one unit, so the clamp starts near VR, above N1 at no load
 xmhcd  HCD  HCD  VSS  VSS  sg13_hv_nmos w=1u   l=1u  ; catcher diode
 
 * gain of 20, capped at 40 x the sensed current so it is off at no load
