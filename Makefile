@@ -53,7 +53,7 @@ innerloops:
 # Long runs outside CI, results recorded in doc/crossings.md
 # ============================================================================
 
-.PHONY: crossings regionbc quiet-samples
+.PHONY: crossings regionbc quiet-samples mismatch
 
 # shortest benches at ss 0 C 2.0 V, ff 70 C 1.4 V and passives against transistors
 crossings:
@@ -77,3 +77,8 @@ quiet-samples:
 	  'corners = ["tt", "slow_cold"]' 'reason  = "a few nanoamperes of mismatch decide which device holds N1 at light load"' \
 	  'at      = {iq_load = [0, 1e-5]}' > $(QUIET_SAMPLES)
 	signoff sim $(QUIET_SAMPLES) quiet_light $(if $(JOBS),-j $(JOBS)) --out build/quiet_samples/run
+
+# VOUT sigma of each matched group alone on fixed-seed samples (SAMPLES=10 JOBS=2 VDD=1.4)
+mismatch:
+	$(PYTHON) scripts/mismatch.py --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) \
+	  $(if $(SAMPLES),--samples $(SAMPLES)) $(if $(JOBS),-j $(JOBS))
