@@ -108,6 +108,7 @@ def read_instances():
 
     for path in sorted(SPICE.glob("*.sp")):
         cell = None
+        constants = {}
         for number, line in enumerate(path.read_text().splitlines(), 1):
             body = line.split(";", 1)[0].strip()
             if not body or body.startswith("*"):
@@ -121,6 +122,9 @@ def read_instances():
                 continue
             if keyword == ".ends":
                 cell = None
+                continue
+            if keyword == ".param":
+                constants.update(word.lower().split("=", 1) for word in words[1:] if "=" in word)
                 continue
             if keyword.startswith("."):
                 continue
@@ -138,6 +142,8 @@ def read_instances():
             if any(word.lower().startswith("mm_ok=") for word in words):
                 raise NetlistError(f"{path.name}:{number}: mm_ok already set")
             params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            params = {key: constants.get(value.strip("{}"), value) if value.startswith("{") else value
+                      for key, value in params.items()}
             key = (cell, keyword)
             if key in devices:
                 raise NetlistError(f"{path.name}:{number}: {keyword} twice in {cell}")
@@ -307,13 +313,21 @@ def run(name, keep, samples, corner, vdd, jobs):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = time.time() - start
     (folder / "signoff.log").write_text(" ".join(command) + "\n\n" + result.stdout + result.stderr)
+    (folder / "seconds").write_text(f"{seconds:.0f}\n")
+    return read_run(name, samples, corner, vdd) + (result.returncode,)
+
+
+def read_run(name, samples, corner, vdd):
+    folder = OUT / name
+    runs = folder / "run"
+    seconds = float((folder / "seconds").read_text()) if (folder / "seconds").exists() else math.nan
 
     point = f"{corner}_vdd_{vdd}"
     rows = []
     for sample in range(1, samples + 1):
         values, reason = read_sample(runs / "spec" / BENCH / f"{point}_sample_{sample}" / "run.log")
         rows.append((sample, values, reason))
-    return rows, seconds, result.returncode
+    return rows, seconds
 
 
 def sigma_mv(rows, figure):
@@ -374,7 +388,7 @@ def report(results, devices, samples, corner, vdd, revision, command):
             label, areas, shares = f"{name}: {dict(REFERENCE_RUNS)[name]}", "", ["", "", ""]
         lines.append(f"| {label} | {areas} | {count} of {len(rows)} | "
                      + " | ".join(f"{sigma:.2f}" for sigma in sigmas) + " | "
-                     + " | ".join(shares) + f" | {seconds:.0f} |")
+                     + " | ".join(shares) + f" | {'' if math.isnan(seconds) else f'{seconds:.0f}'} |")
 
     lines.append("| Root-sum-square of the groups |  |  | "
                  + " | ".join(f"{math.sqrt(total):.2f}" for total in totals) + " |  |  |  |  |")
@@ -430,6 +444,7 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--groups", help="these groups and runs only, with commas between them")
     parser.add_argument("--check", action="store_true", help="check the grouping and write the copies, run nothing")
+    parser.add_argument("--report", action="store_true", help="summarize the runs already under build/mismatch")
     arguments = parser.parse_args()
 
     global SWITCHABLE
@@ -461,14 +476,19 @@ def main():
     revision = commit()
     command = "python3 scripts/mismatch.py " + " ".join(sys.argv[1:])
     simulations = sum(min(2, arguments.samples) if name == "none" else arguments.samples for name, _ in runs)
-    print(f"== {len(runs)} runs, {simulations} simulations, about "
-          f"{simulations * 40 / arguments.jobs / 60:.0f} min at 40 s each on {arguments.jobs} jobs", flush=True)
+    if not arguments.report:
+        print(f"== {len(runs)} runs, {simulations} simulations, about "
+              f"{simulations * 40 / arguments.jobs / 60:.0f} min at 40 s each on {arguments.jobs} jobs", flush=True)
     results = {}
     failed = 0
     for name, keep in runs:
         # with every group off the samples can only agree, so two show it
         samples = min(2, arguments.samples) if name == "none" else arguments.samples
-        rows, seconds, code = run(name, keep, samples, arguments.corner, arguments.vdd, arguments.jobs)
+        if arguments.report:
+            rows, seconds = read_run(name, samples, arguments.corner, arguments.vdd)
+            code = 0
+        else:
+            rows, seconds, code = run(name, keep, samples, arguments.corner, arguments.vdd, arguments.jobs)
         results[name] = (rows, seconds, code)
         count = sum(1 for _, values, _ in rows if values)
         sigmas = ", ".join(f"{sigma_mv(rows, figure):.2f}" for figure in FIGURES)
