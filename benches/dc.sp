@@ -1,86 +1,147 @@
 * Schald output over line and load
 
+* ----------------------------------------------------------------------------
+* dc.sp    Settled output at three lines and four loads
+* ----------------------------------------------------------------------------
+
 .param esr=0.05
 .include board.inc
 .include ../spice/schald.sp
 
+* ============================================================================
+* Regulator, supply and load
+* ============================================================================
+
 xdut   vin vout vref en 0 schald
-Vsup   vsup  0  dc {vdd}
-Rload  vout  0  1e12                ; resistive, so no step of the operating point can pull VOUT below ground
+
+* supply: 10 us power-up ramp times the line setting
+Vramp  ramp_n  0  pwl(0 0 10u 1)
+Vline  line_n  0  pwl(0 1.4 1 1.4)
+Bsup   vsup    0  v = v(ramp_n)*v(line_n)
+
+* load, 1 A per volt of load_n
+Vload  load_n  0  pwl(0 0 1 0)
+Gload  vout    0  load_n 0 1
 
 * bias probe, a copy of the core's 50 nA reference diode
 xprobe probe xdut.ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
 
-.options method=gear reltol=1e-4
+* The sine on this node of its own holds the step near 200 ns through the first
+* 500 us, where longer steps stopped with timestep too small in a few mismatch
+* samples. Breakpoints would do the same at four times the cost.
+Bpace  pace_s    0       v = sin(6.2831853*180k*time)*v(pace_env)
+Venv   pace_env  0       pwl(0 1 500u 1 510u 0)
+Rpace  pace_s    pace_n  1
+Cpace  pace_n    0       1n
 
-* Starting guess only. RDY, the bias and the gate are left to Newton's method,
-* because guesses on them make gmin stepping fail at slow_cold.
-.nodeset v(vout)=1.2 v(xdut.xcore.ss)={vdd} v(xdut.xcore.sb)=0
+.options method=gear reltol=1e-4
+.save v(vout) v(vin) v(xdut.rdy) i(vprobe)
 
 .control
 set num_threads = 1
 
 * ============================================================================
-* No-load operating point
+* Power-up, then twelve points
 * ============================================================================
 
-* A regulator that is off (bias below 10 nA, RDY below VIN/2, VOUT more than
-* 5 % from 1.2 V) withholds the figures. ngspice replaces a failed op with a
-* transient snapshot, so the state is judged by its values.
-op
-let vout_op_v = v(vout)
-let rdy_op_v = v(xdut.rdy)
-let vin_op_v = v(vin)
-let ibias_op_na = -1e9*i(vprobe)
-echo "vout_op_v = $&vout_op_v"
-echo "rdy_op_v = $&rdy_op_v"
-echo "ibias_op_na = $&ibias_op_na"
-set good = 1
-if (abs(vout_op_v - 1.2) gt 0.06) or (rdy_op_v lt vin_op_v/2) or (ibias_op_na lt 10)
-  set good = 0
-  echo "no-load operating point off"
+* Line and load follow 1 ms ramps, written into their PWL sources at each
+* pause. A sudden step, and a jump from no load to 20 mA even through an RC,
+* stopped with timestep too small at 1.4 V, hence the ramps and the order.
+compose lines values 1.4 1.4 1.4 1.4 1.6 1.6 1.6 1.6 2.0 2.0 2.0 2.0
+compose loads values 0   10u 1m  20m 20m 1m  10u 0   0   10u 1m  20m
+let ramp = 1m
+let window = 1m
+let windows_max = 200
+
+stop when time > 1m
+tran 1u 10 0 100u
+
+let k = 0
+let line_was = 1.4
+let load_was = 0
+let off_points = 0
+let unsettled_points = 0
+let vlow = 10
+let vhigh = 0
+while k < 12
+  let line = lines[k]
+  let load = loads[k]
+  let n = length(time)
+  let t_start = time[n-1]
+  let t_ramp = t_start + ramp
+  alter @vline[pwl] = [ 0 $&line_was $&t_start $&line_was $&t_ramp $&line 10 $&line ]
+  alter @vload[pwl] = [ 0 $&load_was $&t_start $&load_was $&t_ramp $&load 10 $&load ]
+  let t_stop = t_ramp
+
+  * settled once C dVOUT/dt stays below 25 nA in two windows in a row
+  let held = 0
+  let windows = 0
+  let stalled = 0
+  while (held lt 2) and (windows lt windows_max) and (stalled eq 0)
+    let t_stop = t_stop + window
+    delete all
+    stop when time > $&t_stop
+    resume
+    let n = length(time)
+    let t_end = time[n-1]
+    if t_end lt t_stop
+      let stalled = 1
+    end
+    let t_begin = t_end - window
+    let t_half = t_end - window/2
+    meas tran vout_first avg v(vout) from=$&t_begin to=$&t_half
+    meas tran vout_last  avg v(vout) from=$&t_half  to=$&t_end
+    let drift_na = 1e9*1u*abs(vout_last - vout_first)/(window/2)
+    if drift_na lt 25
+      let held = held + 1
+    else
+      let held = 0
+    end
+    let windows = windows + 1
+  end
+
+  * regulator off: bias below 10 nA, RDY low or VOUT more than 5 % off
+  meas tran vout_v avg v(vout)     from=$&t_begin to=$&t_end
+  meas tran rdy_v  avg v(xdut.rdy) from=$&t_begin to=$&t_end
+  meas tran vin_v  avg v(vin)      from=$&t_begin to=$&t_end
+  meas tran ibias  avg i(vprobe)   from=$&t_begin to=$&t_end
+  let ibias_na = -1e9*ibias
+  let wait_ms = 1000*(t_end - t_ramp)
+  let load_ma = 1000*load
+  set state = "on"
+  if (abs(vout_v - 1.2) gt 0.06) or (rdy_v lt vin_v/2) or (ibias_na lt 10)
+    set state = "off"
+    let off_points = off_points + 1
+  end
+  set settled = "settled"
+  if held lt 2
+    set settled = "unsettled"
+    let unsettled_points = unsettled_points + 1
+  end
+  if stalled eq 1
+    set settled = "stopped"
+  end
+  echo "point $&line V $&load_ma mA: VOUT $&vout_v V, C dVOUT/dt $&drift_na nA, $&wait_ms ms after the ramp, $settled, bias $&ibias_na nA, $state"
+  if vout_v lt vlow
+    let vlow = vout_v
+  end
+  if vout_v gt vhigh
+    let vhigh = vout_v
+  end
+  if stalled eq 1
+    break
+  end
+  let line_was = line
+  let load_was = load
+  let k = k + 1
 end
 
-* ============================================================================
-* Line sweeps at 0, 10 uA, 50 uA, 1 mA, 10 mA and 20 mA
-* ============================================================================
-
-* Every point of every sweep is judged as the operating point is. With the
-* no-load point off the sweeps are skipped, because each failed point costs
-* minutes of gmin and source stepping and the figures are withheld anyway.
-set vlow = 10
-set vhigh = 0
-if $good eq 1
-foreach load 1e12 120k 24k 1200 120 60
-  alter rload=$load
-  dc vsup 1.4 2.0 0.05
-  let low = vecmin(v(vout))
-  let high = vecmax(v(vout))
-  let ibias_min = -1e9*vecmax(i(vprobe))
-  let half_vin = v(vin)/2
-  let rdy = v(xdut.rdy)
-  let ibias = -1e9*i(vprobe)
-  let off = (abs(v(vout) - 1.2) gt 0.06) or (rdy lt half_vin) or (ibias lt 10)
-  let off_points = mean(off)*length(off)
-  echo "load $load Ohm: vout from $&low to $&high V, bias at least $&ibias_min nA, $&off_points points off"
-  if off_points gt 0
-    set good = 0
-  end
-  if low lt $vlow
-    set vlow = "$&low"
-  end
-  if high gt $vhigh
-    set vhigh = "$&high"
-  end
-end
-end
-
-if $good eq 1
-  echo "vout_min_v = $vlow"
-  echo "vout_max_v = $vhigh"
+if (off_points gt 0) or (unsettled_points gt 0) or (k lt 12)
+  echo "$&off_points points off, $&unsettled_points unsettled, $&k of 12 run: output range not measured"
 else
-  echo "regulator off at some point, output range not measured"
+  echo "vout_min_v = $&vlow"
+  echo "vout_max_v = $&vhigh"
 end
 .endc
 

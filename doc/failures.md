@@ -386,3 +386,44 @@ CI failed. Adding the low-pass nets (SAG and the seven nodes of its resistor) to
 5.6 mA at ESR 100 mOhm then failed all 14 attempts (`signoff sim`, schematic). Fix: the guesses are left as
 they were, and six more attempts, from other instants of the step and at loads within 0.5 %, are allowed.
 `signoff sim` then found every point at slow_cold, 63.16 and 63.18 degrees.
+
+## 38. DC bench power-up, breakpoints and long steps
+
+The first dc bench built from transients powers up once and then moves line and load in the same run. With
+the quiet bench's 200 ns breakpoints through the first 500 us (entry 36), the power-up alone took 59 s at tt
+(15,752 accepted and 10,882 rejected time points in its first millisecond), because ngspice starts again
+at a tenth of the gap after every breakpoint. Without any bound on the step (50 us at most), 3 of 60
+mismatch samples at slow_cold and fast_hot with VIN 1.4 V stopped with 'timestep too small, trouble with
+node vout': at 5.9 us of the ramp, and at 65 and 139 us while the current limit cycled the gate with a
+period near 4 us (`signoff sim` and a scratch rerun of the sample, schematic). A 200 ns largest step ran
+two of them through. Fix: a 180 kHz sine drives 1 nF through 1 Ohm on a node of its own until 500 us, so
+the truncation error holds the step near 200 ns without restarts and leaves it free after the sine fades.
+Every one of 90 power-ups (30 samples at each corner, 1.4 V) then ran through, in 12 s on average.
+
+## 39. DC bench line and load stepped between pauses
+
+The run pauses at each point (stop and resume) and the control block changes the sources. A DC load source
+stepped from no load to 20 mA at 1.4 V and tt stopped with 'timestep too small' at the first step after the
+pause, both at 1 ms and at 2 ms after the power-up, while steps to 5 and 10 mA ran; the load's control
+through a 1 or 10 us RC made no difference. With a 100 us RC, an order of points that never jumps from no
+load to 20 mA, and a 200 us largest step, the step from 1 to 20 mA stopped 18 us into it, since the first
+step after a pause is a tenth of the largest step. A 1 ms RC ran through but let the test pass at 20 mA
+3 ms after the change, with 5 % of the load still to come. Fix: line and load follow 1 ms linear ramps,
+written into PWL sources at each pause, and settling is judged only from the end of the ramp.
+
+## 40. DC bench averages over a fifth of the window
+
+The first dc bench read C dVOUT/dt from the means of the first and last fifths of each 1 ms window. With
+steps of up to 200 us, a fifth of the window held no time point at least once in each of 90 sample runs,
+so the measure failed and kept its last value, and signoff gave none of the runs a value. Fix: the means
+are taken over the two halves of the window, which always hold a time point.
+
+## 41. DC bench with a 200 us largest step
+
+With steps of up to 200 us between points, one of 90 sample runs (slow_cold, sample 4) stopped with
+'timestep too small, trouble with node vout' 0.7 ms after the ramp from 1 mA to 10 uA at 1.6 V. The step
+had grown to 95 us while N1 turned back from 1.26 V as M8 took the gate again, and no shorter step
+converged after the one that failed (`signoff sim` and a rerun with every step saved, schematic). The same
+sample ran through with trtol = 1, in 37 s instead of 18 s, and with a 100 us largest step in 20 s. Fix: the
+largest step is 100 us; all 90 runs (30 samples at each corner) then ran through, 19 s a run on average
+and 28 s at most.
