@@ -14,7 +14,7 @@
 
 xdut   vin vout vref en 0 schald
 
-* supply: 10 us power-up ramp times the line setting
+* The bench sets VIN itself at every corner, so the corner's vdd is unused.
 Vramp  ramp_n  0  pwl(0 0 10u 1)
 Vline  line_n  0  pwl(0 1.4 1 1.4)
 Bsup   vsup    0  v = v(ramp_n)*v(line_n)
@@ -54,6 +54,8 @@ let ramp = 1m
 let window = 1m
 let windows_max = 200
 
+* With 200 us steps, one sample stopped with timestep too small after the ramp
+* from 1 mA to 10 uA, as M8 took the gate again.
 stop when time > 1m
 tran 1u 10 0 100u
 
