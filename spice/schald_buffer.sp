@@ -9,11 +9,11 @@
 * ============================================================================
 
 * push copies the OTA's diode-side branch
-xmpu   PU   PL   VIN  VIN  sg13_hv_pmos w=48u  l=2u  ; 6 x load mirror, 300 nA at rest
+xmpu   PU   PL   VIN  VIN  sg13_hv_pmos w=96u  l=4u  ; 6 x load mirror, 300 nA at rest
 xmpuc  VG   PCAS PU   VIN  sg13_hv_pmos w=60u  l=1u  ; cascode
 
 * sink copies the folding sinks, cascoded so VG is referred to VIN
-xmsk   SK   NF   VSS  VSS  sg13_hv_nmos w=48u  l=2u  ; 3 x tail, matches the resting push
+xmsk   SK   NF   VSS  VSS  sg13_hv_nmos w=96u  l=4u  ; 3 x tail, matches the resting push
 xmskc  VG   NCAS SK   VSS  sg13_hv_nmos w=80u  l=1u  ; cascode
 
 * RO2 returns to a replica of the gate at no load, so that it carries no
@@ -95,8 +95,8 @@ xmhp   VG   HP   VIN  VIN  sg13_hv_pmos w=40u  l=1u  ; x 20, about 30 uA fully s
 xmrdy  VG   RDY  VIN  VIN  sg13_hv_pmos w=0.5u l=10u  ; holds MP off until the bias runs, weak so the operating point still converges
 
 * release: on when the diode-side branch exceeds 0.7 of the tail
-xmrp   REL  PL   VIN  VIN  sg13_hv_pmos w=8u   l=2u  ; 1 x branch
-xmrn   REL  NF   VSS  VSS  sg13_hv_nmos w=11.2u l=2u ; 0.7 of the tail, FB about 14 mV high, clear of the 0.6 T the branch rests at
+xmrp   REL  PL   VIN  VIN  sg13_hv_pmos w=16u  l=4u  ; 1 x branch
+xmrn   REL  NF   VSS  VSS  sg13_hv_nmos w=22.4u l=4u ; 0.7 of the tail, FB about 14 mV high, clear of the 0.6 T the branch rests at
 xmrel  VOUT REL  VSS  VSS  sg13_hv_nmos w=4u   l=0.45u  ; sinks from VOUT while REL is high
 
 * common-gate bias for the pass cell
