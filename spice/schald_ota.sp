@@ -71,7 +71,7 @@ xmc1   PL   NCAS F1   VSS  sg13_hv_nmos w=20u  l=1u  ; wide, low VGS keeps the s
 xmc2   N1   NCAS N2   VSS  sg13_hv_nmos w=20u  l=1u  ; N2 is the low-impedance node for Cc
 
 * PMOS load, low-voltage cascode mirror
-xmp3   P3   PL   VIN  VIN  sg13_hv_pmos w=16u  l=4u  ; load mirror, also copied by the second output; 64 um2, the next share of the spread; 256 um2 with the sinks at 512 cycled at 100 uA
+xmp3   P3   PL   VIN  VIN  sg13_hv_pmos w=16u  l=4u  ; load mirror, also copied by the second output; 64 um2, the next share of the spread
 xmp3c  PL   PCAS P3   VIN  sg13_hv_pmos w=10u  l=1u  ; cascode
 xmp4   P4   PL   VIN  VIN  sg13_hv_pmos w=16u  l=4u  ; matched to xmp3
 xmp4c  N1   PCAS P4   VIN  sg13_hv_pmos w=10u  l=1u  ; cascode

@@ -518,3 +518,16 @@ converged after the one that failed (`signoff sim` and a rerun with every step s
 sample ran through with trtol = 1, in 37 s instead of 18 s, and with a 100 us largest step in 20 s. Fix: the
 largest step is 100 us; all 90 runs (30 samples at each corner) then ran through, 19 s a run on average
 and 28 s at most.
+
+## 52. Folding sinks at 512 um2
+
+With the folding sinks and every device on NF at four times their length and width (xmf1 and xmf2 64 um by
+8 um, 512 um2, the plan's figure) and the load mirror with its copies at 26 um by 6.5 um (169 um2), the output
+spread at tt and 1.4 V fell from 7.07 to 2.47 mV sigma at no load (28 of 30 samples, `make mismatch`), but the
+gate cycled at constant load: 452 mV peak to peak at 100 uA and 796 mV at 1 mA at tt (quiet bench, `signoff
+sim`, schematic). With the load mirror back at 64 um2 the cycles stayed (470 and 823 mV). Cause: the gate
+capacitance on NF, sixteen times the old, slows the tail's path into the folding sinks and the second output's
+sink, against the sensed-current loops that cross near 100 kHz at those loads. Fix: the sinks and every NF
+device at twice their length and width (128 um2), and the load mirror and its copies likewise (64 um2). Every
+load of the quiet bench then held still at all three corners, the loop at tt read 61.7 degrees and the spread
+3.62, 3.14 and 2.87 mV sigma at 0, 1 and 20 mA.
