@@ -96,8 +96,36 @@ plan's own areas (500 um2 and 160 um2) would give about 2.8 mV of sigma, 8.4 mV 
 the bias points as they are, so the larger devices must hold the same inversion level and the OTA's headroom at
 slow_cold and 1.4 V.
 
-## 5. Not covered
+## 5. Area given to the two largest groups
+
+The folding sinks, their reference diode and every device on NF (the second output's sink and the release
+detector) went to twice their width and length, four times their area (xmf1 and xmf2 32 um by 4 um, 128 um2),
+and the PMOS load mirror with the devices on PL (the push and the release detector) likewise (xmp3 and xmp4
+16 um by 4 um, 64 um2). The plan's own areas, 512 um2 for the sinks, made the gate cycle at 100 uA and 1 mA
+(doc/failures.md, entry 52), so the quarter of them that holds still was kept. The circuit also carries the
+rest-balance repair of entries 38 and 39 by then.
+
+The table gives the runs on commit d259383 (schematic, tt, VIN 1.4 V): every group on with 30 samples
+(`python3 scripts/mismatch.py --groups all --samples 30 -j 3`) and the five largest groups of section 3 with 10
+samples (`python3 scripts/mismatch.py --groups folding,load_mirror,tail,pair,divider --samples 10 -j 3`).
+Every sample gave a value.
+
+| Run | Samples | Sigma 0 mA (mV) | Sigma 1 mA (mV) | Sigma 20 mA (mV) |
+|---|---|---|---|---|
+| Folding sinks and reference, 128 um2 | 10 | 4.05 | 3.56 | 2.56 |
+| PMOS load mirror and cascodes, 64 um2 | 10 | 1.88 | 1.46 | 0.85 |
+| Divider | 10 | 0.83 | 0.82 | 0.82 |
+| Input pair and soft-start device | 10 | 0.78 | 0.78 | 0.78 |
+| Tail and replica | 10 | 0.59 | 0.01 | 0.24 |
+| Every group on | 30 | 3.62 | 3.15 | 2.90 |
+
+Every group on now gives 10.9 mV at 3 sigma at no load, inside the plan's 12 mV. The folding sinks still
+carry about three quarters of the variance, so they are the group to grow first if the layout or another
+corner needs margin. The accuracy rows judge the dc bench over 30 samples at each corner, which the CI run
+reports.
+
+## 6. Not covered
 
 Only tt at VIN 1.4 V was run, with 10 samples a group. The other corners, VIN 2.0 V, and the 30 samples of the
-accuracy rows were not run. The figures are from the function bench's settled outputs 4 ms after power-up,
-not from the dc bench that the accuracy rows use.
+accuracy rows were not run here. The figures are from the function bench's outputs 4 ms after power-up, not
+from the dc bench that the accuracy rows use.
