@@ -28,11 +28,13 @@ Rload  vout  0  120                 ; 10 mA at 1.2 V
 xprobe probe xdut.ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
 
-* Breakpoints every 200 ns through the first 100 us keep the power-up's steps
-* short, since longer ones stop with timestep too small. The node touches
-* nothing else.
-Vgrid  grid_n  0  pulse(0 1 0 200n 200n 0 400n 250)
-Rgrid  grid_n  0  1meg
+* The sine on this node of its own holds the step near 200 ns through the first
+* 500 us, where longer steps stop with timestep too small (at 104 us at ff, 70 C,
+* wcs passives and 1.6 V with a 100 us grid of breakpoints).
+Bpace  pace_s    0       v = sin(6.2831853*180k*time)*v(pace_env)
+Venv   pace_env  0       pwl(0 1 500u 1 510u 0)
+Rpace  pace_s    pace_n  1
+Cpace  pace_n    0       1n
 
 .options method=gear reltol=1e-4
 .save v(vout) v(vin) v(xdut.vg) v(xdut.rdy) i(vprobe)

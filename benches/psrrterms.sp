@@ -34,9 +34,11 @@ Rload  vout  0      120                 ; 10 mA at 1.2 V
 xprobe probe ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
 
-* power-up breakpoints, as in psrr.sp
-Vgrid  grid_n  0  pulse(0 1 0 200n 200n 0 400n 250)
-Rgrid  grid_n  0  1meg
+* power-up pacer, as in psrr.sp
+Bpace  pace_s    0       v = sin(6.2831853*180k*time)*v(pace_env)
+Venv   pace_env  0       pwl(0 1 500u 1 510u 0)
+Rpace  pace_s    pace_n  1
+Cpace  pace_n    0       1n
 
 .options method=gear reltol=1e-4
 .save v(vout) v(vin) v(vg) v(fb) v(rdy) i(vprobe)
