@@ -1,10 +1,11 @@
 # Schald
 
 Schald is a 1.2 V, 20 mA low-dropout regulator macro for the always-on domain of IHP SG13G2 chips. It runs
-from a 1.4 to 2.0 V rail, draws about 1.5 uA with no load and drives an off-chip 1 uF capacitor of 10 to
-100 mOhm ESR. A folded-cascode OTA with two outputs drives a PMOS pass array of 8 mm. At light load the
-OTA's second output holds the pass gate directly. Above a few microamperes a PMOS source follower, biased
-from a 1/2000 copy of the load current, takes the gate from the OTA's main output. Where the gate must go
+from a 1.4 to 2.0 V rail, draws about 1.6 uA with no load and drives an off-chip 1 uF capacitor of 10 to
+100 mOhm ESR. A folded-cascode OTA with two outputs drives a PMOS pass array of 8 mm. A PMOS source follower
+M8, biased from a 1/2000 copy of the load current, holds the pass gate from the OTA's main output down to no
+load. The OTA's second output, a push and a sink on the gate with RO2 returned to a replica of the no-load
+gate, rests balanced whatever the pass device's VSG, and its small surplus goes to M8. Where the gate must go
 below the follower's floor (1.4 V supply, 20 mA, slow corner), a low catcher on the main output drives an
 NMOS sink on the gate with a gain of 80, and a high catcher pushes the gate up after a falling load. A soft
 start ramps the OTA's reference side after power-up, so the output follows a ramp instead of slewing. The
@@ -41,7 +42,7 @@ The cells are listed in the table below.
 | schald_core | spice/schald_core.sp | schald_ota, schald_buffer, schald_limit, schald_softstart and Cc |
 | schald_ota | spice/schald_ota.sp | PMOS pair with a third input on SS, folded cascode, tail of 100 nA plus 1.4 times the sensed current up to 1.4 uA (1.2 times through a 5 kHz rhigh and cap_cmim low-pass, 0.2 times direct), N2 diode clamp and an active clamp that compares N2 with a replica |
 | schald_softstart | spice/schald_softstart.sp | SS ramp from RDY (VOUT at 13 V/ms up to 0.9 V, then 5 V/ms), reset while RDY is low, tail boost flag SB below VOUT 0.9 V |
-| schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 4.3 MOhm to VIN, follower M8 with its drain limit of 40 times the sensed current over a 0.5 uA floor, low catcher into the sink MG, high catcher push capped at 40 times the sensed current, start-up hold, release sink |
+| schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 4.3 MOhm to VR, a PMOS diode of the pass device's length at its no-load current density; follower M8 with its drain limit of 40 times the sensed current over a 0.5 uA floor; low catcher into the sink MG; high catcher, clamped from VR, with its push capped at 40 times the sensed current; start-up hold; release sink |
 | schald_limit | spice/schald_limit.sp | Current limit of 2000 VREF / R, one comparator on each sense path, each with its own pull-up on VG |
 | schald_pass | spice/schald_pass.sp | One 8 mm instance, two 1/2000 sense copies and the common-gate stage |
 | schald_divider | spice/schald_divider.sp | 3 MOhm rhigh, 2 um wide, 20 equal units |
@@ -163,19 +164,30 @@ the 0.1 Ohm and 1 nH supply feed, the 10 kOhm sources of VREF and EN, and a 1 PO
 node that keeps the power-up transient from stopping near VIN 1 V). No bench drives an inner node of
 the regulator. RDY, the start-up hold and every other inner net run as built.
 
-Every DC and AC bench prints its operating point's VOUT, RDY and bias current, and withholds its figures when
-the regulator is off: bias below 10 nA, RDY below VIN/2, or VOUT more than 5% from 1.2 V. ngspice replaces
-a failed operating point with a transient snapshot, so the state is judged by its values. The iq, psrr and
-loop benches build the regulator from its blocks, power it up from a 10 us VIN ramp for 5 ms, and give the
-end point of that transient to Newton's method as `.nodeset` guesses (benches/guess.inc and guess.ctl);
-the dc bench still starts from guesses on VOUT and the soft start alone. Each ac analysis
-solves its own operating point, so the psrr and loop benches compare its pass current with the checked one
-and withhold the figure when they differ by more than 1%. The loop bench injects by Tian's method at FB at
-28 loads from 10 uA to 20 mA. Its power-up at 10 uA continues as a transient that steps the load through
-the 28 points, 150 us each, and the state at the end of each step is that point's guess. A point whose op
-is off is solved again from another instant of its step or at a load up to 0.5% away, 14 attempts at most,
-and the load solved is the one listed. schald/loopgain.py turns its output into the phase margin. The step, limit,
-short, start-up and function benches begin with a power-up transient.
+Every figure that needs no small-signal analysis comes from a transient that starts with a power-up from a
+10 us VIN ramp. In the iq, dc, psrr and function benches a bench node of its own carries a 180 kHz sine
+through the first 500 us, and in the quiet, hand-off and loop benches a pulse source places breakpoints every
+200 ns there, which hold the step near 200 ns where longer steps stop with timestep too small. Each bench prints the regulator's state and
+withholds its figures when the regulator is off: bias below 10 nA, RDY below VIN/2, or VOUT more than 5% from
+1.2 V.
+
+| Bench | Transient | Figures |
+|---|---|---|
+| iq | power-up at 1.8 V with the off-chip capacitor charged to 1.2 V, 40 ms, no load | ground current averaged where C dVOUT/dt is below 25 nA |
+| dc | one power-up at 1.4 V, then VIN 1.4, 1.6 and 2.0 V at 0, 10 uA, 1 mA and 20 mA, reached by 1 ms ramps | each point's VOUT once C dVOUT/dt, from the halves of a 1 ms window, is below 25 nA in two windows in a row; 200 windows at most |
+| psrr | power-up at 10 mA, then 10 mV at 1 MHz for 8 us and 10 mV at 1 kHz for 3 ms on VIN | VOUT and VIN projected on the sine and cosine over whole periods after the first, with a straight-line drift removed |
+| function, step, startup, limit, short, startload, quiet | power-up, then their loads | as the configuration lists |
+
+Operating points stay for the loop bench alone. Its guesses name only nets that the drawn core will keep: the
+top-level nets, nets inside the schematic blocks (bias, pass, divider) and the nets of schald_core itself,
+listed in benches/guess.nets, from which scripts/guesses.py writes guess.inc and guess.ctl. The layout labels
+the core-level names of that list. A bench whose netlist lacks a guess net, or whose power-up transient stops
+early, says so and withholds its figure. The loop bench injects by Tian's method at FB at 8 points a decade
+from loop_from to loop_to (10 uA to 20 mA for phase_margin, 10 uA to 1 mA for the offset row). Its power-up
+continues as a transient that steps the load through the points, 150 us each, and the state at the end of
+each step is that point's guess. A point whose op is off is solved again from another instant of its step or
+at a load up to 0.5% away, 14 attempts at most, and each ac analysis's pass current must agree with the
+checked op within 1%. schald/loopgain.py turns its output into the phase margin.
 
 Tian's injection at FB breaks the main loop only, so the quiet bench proves that the inner loops hold
 still. After a power-up the load comes on at 1 ms, and the bench waits five and watches three of the
