@@ -37,7 +37,7 @@ Rstop  tstop_n 0  {tstop}
 Rstep  tstep_n 0  {tmax}
 
 .options method=gear reltol=1e-4
-.save v(vout) v(vin) v(xdut.vg) v(xdut.xcore.n1) v(xdut.xcore.xbuf.vr) v(xdut.rdy) i(vprobe)
+.save v(vout) v(vin) v(xdut.vg) v(xdut.xcore.n1) v(xdut.xcore.vr) v(xdut.rdy) i(vprobe)
 .save @n.xdut.xcore.xbuf.xm8.nsg13_hv_pmos[ids] @n.xdut.xcore.xbuf.xmpuc.nsg13_hv_pmos[ids]
 .save @n.xdut.xcore.xbuf.xmskc.nsg13_hv_nmos[ids] @n.xdut.xcore.xbuf.xm9.nsg13_hv_pmos[ids]
 .save @n.xdut.xcore.xbuf.xmg.nsg13_hv_nmos[ids] @n.xdut.xcore.xbuf.xmhp.nsg13_hv_pmos[ids]
@@ -57,7 +57,7 @@ meas tran vout_v avg v(vout)                from=$&t_wait to=$&t_stop
 meas tran vin_v  avg v(vin)                 from=$&t_wait to=$&t_stop
 meas tran vg_v   avg v(xdut.vg)             from=$&t_wait to=$&t_stop
 meas tran n1_v   avg v(xdut.xcore.n1)       from=$&t_wait to=$&t_stop
-meas tran vr_v   avg v(xdut.xcore.xbuf.vr)  from=$&t_wait to=$&t_stop
+meas tran vr_v   avg v(xdut.xcore.vr)  from=$&t_wait to=$&t_stop
 meas tran rdy_v  avg v(xdut.rdy)            from=$&t_wait to=$&t_stop
 meas tran ibias  avg i(vprobe)              from=$&t_wait to=$&t_stop
 meas tran i_m8   avg @n.xdut.xcore.xbuf.xm8.nsg13_hv_pmos[ids]   from=$&t_wait to=$&t_stop
