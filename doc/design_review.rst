@@ -242,7 +242,7 @@ startup_into_load at most 278.6 us.
 The class-AB circuit was run through a clean-clone CI, `make crossings`, the loop bench and constant-load
 and transient decks, and its netlists were read. The findings on its stability (M7, M8) and the fourth
 reading's cases on them (R19, R22, R23) are listed in the following table. M9 to M13, R20 and R21, on PSRR
-in region C, the no-load balance and accuracy, are not yet repaired. The covering runs are the CI sign-off
+in region C, the no-load balance and accuracy, follow in section 10. The covering runs are the CI sign-off
 run named in the README (commit 056f48c, schematic) unless the row says otherwise.
 
 .. list-table::
@@ -287,7 +287,7 @@ run named in the README (commit 056f48c, schematic) unless the row says otherwis
      - reads settling as ripple
      - the quiet bench waits five and watches three of each load's slowest time constants (20 ms at no
        load, measured at fast_hot), judges settling by C dVOUT/dt below 25 nA and reads the gate about its
-       trend line; the dc bench is not yet rebuilt (open)
+       trend line; the dc bench judges each of its twelve points the same way (section 10)
      - the quiet bench's logs in the CI run; `make quiet-samples` (section 9)
 
 8. Inner loops
@@ -658,3 +658,158 @@ largest ripple about the trend was 0.131 mV (tt, no load, sample 8), with 0.040 
 mV at slow_cold with no load and 0.016 mV at slow_cold and 10 uA. The same runs put the no-load output
 between 1.178 and 1.221 V at tt (sigma 13.3 mV) and between 1.177 and 1.209 V at slow_cold (sigma 8.4 mV),
 which is the mismatch spread that the accuracy rows are still to judge.
+
+10. PSRR in region C, the no-load balance and accuracy
+======================================================
+
+The findings M9 to M13 and the fourth reading's R20 and R21 are listed in the following table. Figures come
+from the schematic, and the covering runs are `signoff sim` on commit d259383 or the runs named in the row; the
+CI sign-off run named in the README repeats every row of the configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M9
+     - slow_cold, 1.6 V, 10 mA, region C: 30.3 dB at 1 kHz, and no CI figure, since the bench's op fell to
+       the bias core's off state
+     - blocks psrr_1k
+     - the psrr bench takes 10 mV sines on VIN after a power-up and projects VIN and VOUT on whole periods
+       (1 kHz and 1 MHz), so every corner gives a figure. The rejection itself is not repaired: five
+       attempts (doc/failures.md, entries 40 to 44) reached at most 37.4 dB (open)
+     - psrr_1k at every corner; the terms in the table below
+   * - R20
+     - the gate already follows VIN in region C, so referring it to VIN gains nothing; MP's gds is left
+     - blocks psrr_1k
+     - both terms measured: the loop gain at 1 kHz (loop bench) and the open-loop rejection (psrrterms, FB
+       held after the power-up, with a and gmp and gds of MP); see the table below (open)
+     - psrrterms at slow_cold and at the crossings
+   * - M10
+     - fast_hot, 2.0 V, no load: VOUT 1.242 V in DC and 1.255 V after 160 ms, above 1.236 V
+     - blocks accuracy_high
+     - the rest balance of R21; the no-load output then reads 1.2024 V at fast_hot, 1.2001 V at tt and
+       1.2000 V at slow_cold (quiet bench)
+     - accuracy_high at fast_hot: 1.2144 V, mean plus 3 sigma of 30 samples (dc bench)
+   * - R21
+     - the second output's fixed 125 nA sink against RO2's (VIN - VG)/RO2 left the pair steered at fast_hot
+     - blocks accuracy_high
+     - no fixed sink; RO2 returned to VR, a PMOS diode of MP's length and 4 um fingers (924 um) at MP's no-load
+       current density (50 nA); the high catcher's clamp reference taken from VR, with a one-unit clamp against
+       a two-unit diode, so N1's high clamp lies above its no-load level and M8 takes the second output's
+       surplus (entries 38 and 39)
+     - `make handoff` at three corners (table below); accuracy_high
+   * - M11
+     - figures hung on fragile operating points: dc skipped its sweeps, psrr gave no figure at slow_cold and
+       1.6 V, and benches/guess.inc named 61 nets of the schematic hierarchy
+     - blocks the accuracy rows, psrr_1k
+     - iq, dc and psrr run as transients with no op (the dc bench ramps line and load through twelve points,
+       each settled by C dVOUT/dt below 25 nA twice in a row); only the loop bench keeps ops, its guesses on
+       the 47 nets of benches/guess.nets that the drawn core keeps; a missing guess net or a power-up that
+       stops early withholds the figure (entries 45 to 51)
+     - every sample of the accuracy rows measured at every corner; tests/test_guesses.py
+   * - M12
+     - `make crossings` at ss, 0 C, 2.0 V, wcs: function 63.6 mV at 1 mA
+     - blocks function at a crossing
+     - the crossings rerun on this circuit (doc/crossings.md, section 3)
+     - doc/crossings.md
+   * - M13
+     - 27 of 30 function samples at tt and 1.4 V gave 8.4 mV sigma at no load, about 25 mV at 3 sigma, and 3
+       stopped with timestep too small in the power-up
+     - blocks the accuracy rows
+     - each group's share from `make mismatch` (doc/mismatch.md): the folding sinks carried 72 to 84 % of
+       the variance and the load mirror 10 to 22 %; both, with the devices that copy them, went to four times
+       their area (entry 52); the power-up is paced to 200 ns steps through 500 us
+     - doc/mismatch.md, section 5: 3.62 mV sigma at no load, 10.9 mV at 3 sigma; the accuracy rows
+
+The rejection at 1 kHz splits into the loop gain T and the open-loop rejection G, the VIN to VOUT ratio with
+the loop open, which is set by |gmp (1 - a) + gds| |Zout|. The table gives both at 10 mA. T at slow_cold and
+1.6 V comes from the loop bench (24.4 dB, -87 degrees); at the crossings T is the psrr bench's figure less G.
+G comes from psrrterms. The loop bench gave the same 24.4 dB at 10 mA on commit 6af591d, before this
+section's changes, and on d259383. The first row's G and PSRR come from commits a62e703 and 5b9e2e8, whose
+region C gate drive is that of 6af591d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - VIN
+     - Region
+     - a, in phase and quadrature
+     - gds / gmp
+     - G (dB)
+     - T at 1 kHz (dB)
+     - PSRR (dB)
+   * - slow_cold, before
+     - 1.6 V
+     - C
+     - 0.972, 0.047
+     - 0.0128
+     - 5.9
+     - 24.4
+     - 30.3
+   * - slow_cold, attempt of entry 42
+     - 1.6 V
+     - C
+     - 0.960, 0.058
+     - 0.0128
+     - 3.8
+     - 33.6 (PSRR less G)
+     - 37.4
+   * - ss, 0 C, wcs (ss_cold_2v0)
+     - 2.0 V
+     - B
+     - 1.0056, -0.0003
+     - 0.0065
+     - 41.8
+     - 24.7
+     - 66.5
+   * - ss, 0 C, bcs (ss_cold_bcs)
+     - 1.6 V
+     - C
+     - 0.956, 0.066
+     - 0.0128
+     - 2.9
+     - 30.1
+     - 32.9
+   * - ff, 70 C, bcs (ff_hot_1v4)
+     - 1.6 V
+     - B
+     - 1.0134, 0.0002
+     - 0.0148
+     - 39.0
+     - 31.1
+     - 70.1
+   * - ff, 70 C, wcs (ff_hot_wcs)
+     - 2.0 V
+     - B
+     - 1.0061, -0.0005
+     - 0.0068
+     - 43.5
+     - 25.8
+     - 69.4
+
+In region B the follower ties VG to N1, and the gate over-follows VIN by close to gds/gmp, so G reaches 39 to
+44 dB. In region C the gate is held by MG's current and follows VIN by only 0.96 to 0.97, so G is 3 to 6 dB
+and the loop gain alone, about 24 to 30 dB, sets the figure. Twenty more decibels of loop gain at 1 kHz would
+put the crossover near 170 kHz against region C's gate pole near 290 kHz, and the tail ten times larger that
+was tried lost an inner loop's damping (entry 44). psrr_1k at slow_cold and 1.6 V stays open in
+signoff/pending.
+
+`make handoff` gives the currents of the gate's drivers after a power-up at each load, averaged over the last
+time constant. The table gives M8's current and the second output's net push (push less sink) at three loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load
+     - VOUT (V)
+     - M8 (nA)
+     - Second output, net push (nA)
+     - MG (nA)
+
