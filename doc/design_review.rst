@@ -812,4 +812,64 @@ time constant. The table gives M8's current and the second output's net push (pu
      - M8 (nA)
      - Second output, net push (nA)
      - MG (nA)
+   * - tt
+     - 0
+     - 1.2000
+     - 47
+     - 46
+     - 0.003
+   * - tt
+     - 10 uA
+     - 1.2000
+     - 97
+     - 46
+     - 0.02
+   * - tt
+     - 1 mA
+     - 1.1999
+     - 1568
+     - 70
+     - 0.07
+   * - slow_cold
+     - 0
+     - 1.2000
+     - 38
+     - 36
+     - 0.002
+   * - slow_cold
+     - 10 uA
+     - 1.2000
+     - 82
+     - 37
+     - 0.03
+   * - slow_cold
+     - 1 mA
+     - 1.1973
+     - 418
+     - 32
+     - 502
+   * - fast_hot
+     - 0
+     - 1.2024
+     - 72
+     - 63
+     - 0.10
+   * - fast_hot
+     - 10 uA
+     - 1.2011
+     - 127
+     - 63
+     - 0.10
+   * - fast_hot
+     - 1 mA
+     - 1.2000
+     - 1921
+     - 95
+     - 0.13
 
+At every corner M8 carries more than the second output's net push from no load up, so the hand-off lies at no
+load and is set by current: the second output's push exceeds its sink by 36 to 63 nA at rest (the copies'
+ratio error), and M8 takes that surplus through the floor under its drain limit with the pair balanced. The
+table comes from `make handoff` on commit d573794 (schematic, each load after its own power-up, means over the
+last time constant). At slow_cold the low catcher's MG joins at 100 uA and carries more than M8 at 1 mA, the
+start of region C at 1.4 V.

@@ -8,6 +8,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from schald.revision import describe  # noqa: E402
 OUT = ROOT / "build" / "crossings"
 CONFIG = OUT / "crossings.toml"
 
@@ -45,11 +47,7 @@ def write_config():
 
 
 def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                          capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return head + (" with local changes" if dirty else "")
+    return describe(ROOT)
 
 
 def run(bench, corner, vdd):

@@ -14,6 +14,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from schald.revision import describe  # noqa: E402
 SPICE = ROOT / "spice"
 OUT = ROOT / "build" / "mismatch"
 CONFIG = ROOT / "signoff" / "schald.toml"
@@ -343,11 +345,7 @@ def sigma_mv(rows, figure):
 
 
 def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                          capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return head + (" with local changes" if dirty else "")
+    return describe(ROOT)
 
 
 def device_areas(table, devices):
