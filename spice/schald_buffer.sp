@@ -5,11 +5,11 @@
 .subckt schald_buffer VIN VSS VOUT VG N1 PL NF NCAS PCAS IBP IBN ISNS RDY IBC P9 LCD MGD HP D8 MGS HREF HCD VR
 
 * ============================================================================
-* Second output, holds VG at light load
+* Second output, rests balanced on VG
 * ============================================================================
 
 * push copies the OTA's diode-side branch
-xmpu   PU   PL   VIN  VIN  sg13_hv_pmos w=96u  l=4u  ; 6 x load mirror, 300 nA at rest
+xmpu   PU   PL   VIN  VIN  sg13_hv_pmos w=96u  l=4u  ; 6 x load mirror, 300 nA at rest, 36 to 63 nA above the sink, which M8 takes
 xmpuc  VG   PCAS PU   VIN  sg13_hv_pmos w=60u  l=1u  ; cascode
 
 * sink copies the folding sinks, cascoded so VG is referred to VIN
@@ -36,11 +36,11 @@ xr2i   R2H  R2I  VSS rhigh w=0.5u l=145u
 xr2j   R2I  VG   VSS rhigh w=0.5u l=145u
 
 * ============================================================================
-* Follower, holds VG above the hand-off
+* Follower, holds VG from no load up
 * ============================================================================
 
 xm8    D8   N1   VG   VG   sg13_hv_pmos w=100u l=0.4u ng=10  ; own NWell on VG, wide for a low VSG near the follower floor
-xm18   D8   ISNS VSS  VSS  sg13_hv_nmos w=400u l=2u  ; 40 x sense, starves M8 below the hand-off
+xm18   D8   ISNS VSS  VSS  sg13_hv_nmos w=400u l=2u  ; 40 x sense, the follower's drain limit above the floor
 xm18f  D8   IBP  VSS  VSS  sg13_hv_nmos w=20u  l=4u  ; 0.5 uA floor, so M8 can bring VG down after MP was off; draws nothing while M8 is off
 
 * follower bias, 5 x the sensed current up to 3 uA
