@@ -654,10 +654,13 @@ The quiet bench holds the gate still at both loads there.
 
 `make quiet-samples` runs the quiet bench at no load and 10 uA on 10 fixed-seed mismatch samples at tt and
 slow_cold (40 runs). On commit e18e1b3 (schematic) every run gave a value and every gate held still: the
-largest ripple about the trend was 0.131 mV (tt, no load, sample 8), with 0.040 mV at tt and 10 uA, 0.010
-mV at slow_cold with no load and 0.016 mV at slow_cold and 10 uA. The same runs put the no-load output
-between 1.178 and 1.221 V at tt (sigma 13.3 mV) and between 1.177 and 1.209 V at slow_cold (sigma 8.4 mV),
-which is the mismatch spread that the accuracy rows are still to judge.
+largest ripple about the trend was 0.131 mV (tt, no load, sample 8). The same runs put the no-load output
+between 1.178 and 1.221 V at tt (sigma 13.3 mV) and between 1.177 and 1.209 V at slow_cold (sigma 8.4 mV).
+
+On commit 5fc4a04, whose circuit is that of d259383 with the rest balance of section 10 and the larger folding
+sinks and load mirror, every run again gave a value and every gate held still, within 4.6e-5 mV peak to peak
+(tt, no load, sample 8). The no-load output lay between 1.190 and 1.204 V at tt (sigma 3.7 mV) and between
+1.190 and 1.204 V at slow_cold (sigma 3.9 mV).
 
 10. PSRR in region C, the no-load balance and accuracy
 ======================================================
