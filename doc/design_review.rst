@@ -641,7 +641,10 @@ positive loop (drain_limit, limit_a, limit_b, n2_clamp) stays below 0 dB at ever
 cuts are the exception. At slow_cold, 10 and 20 mA, region C, the cut at MG's gate also opens the main loop's
 path through the catcher, and crosses at 186 and 228 kHz with 49.6 and 37.5 degrees, and the cut at xmlst's
 gate crosses with 64.8 and 49.8 degrees. The 37.5 degrees at 20 mA fall short of 45 degrees (pending row
-catcher_margin); the quiet bench holds the gate still there. For tail_direct at slow_cold and 100 uA the tool
+catcher_margin); the quiet bench holds the gate still there. On commit d259383, after the changes of section
+10, the cut at MG's gate at slow_cold crossed with 50.6 degrees at 10 mA and 39.2 degrees at 20 mA (`python3
+scripts/innerloops.py --corner slow_cold`, that loop and four others; the run was stopped after the low
+catcher's loads), and the tables above were not rerun. For tail_direct at slow_cold and 100 uA the tool
 reads -251 degrees, because its phase is unwrapped from 1 Hz, where |T| is -117 dB and the phase is noise; the
 phase of T at the 38.2 kHz crossing is -69 degrees, 110 degrees from 180. The main loop at FB crosses with 54
 to 94 degrees at tt, 65 to 96 at slow_cold and 61 to 92 at fast_hot over the loads of the tables. At slow_cold

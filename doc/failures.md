@@ -475,8 +475,10 @@ The offset row on the loop deck (10 uA to 1 mA, 10 samples at tt) gave 58.2 and 
 and 8 and 0 degrees in samples 2, 3, 4, 6, 9 and 10, where the reader sees a reversed loop sign at every
 load as in entry 19. In samples 1 and 7 the power-up stopped with 'timestep too small' near 110 us on VOUT,
 and every op then started from the truncated transient and found the regulator off, 14 attempts a point
-(`signoff sim`, schematic, 5 min 45 s with two jobs). Not fixed: the deck must stop at once when its
-transient ends early, and the power-up of those samples must run through.
+(`signoff sim`, schematic, 5 min 45 s with two jobs). Fix: breakpoints every 200 ns through the first 500 us
+of the loop bench's power-up, and no figure when its transient stops early. Every one of the 10 samples then
+ran through and gave a figure, 3 of them 58 to 67 degrees and 7 the 0 degrees of a reversed sign (`signoff
+sim`, tt, commit 84f49b4).
 
 ## 48. DC bench power-up, breakpoints and long steps
 
