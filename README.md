@@ -115,32 +115,37 @@ and that loopbc, which no row uses, was not run.
 
 ### 2.1 Hand-off
 
-The hand-off sweep (`make handoff`, one operating point a load, each starting from the last, schematic)
-gives the device that holds the pass gate. Region A is the second output alone with M8 off, region B is the
-follower M8, and region C is the follower at its floor (N1 below 0.15 V).
+`make handoff` runs benches/handoff.sp at each load after its own power-up and gives the currents of the gate's
+drivers, averaged over the last time constant. With RO2 returned to the replica of the no-load gate, the second
+output rests balanced whatever VSG the pass device needs, and its push exceeds its sink by 36 to 63 nA (the
+copies' ratio error). M8 takes that surplus through the floor under its drain limit, so it holds the gate from
+no load up at every corner, and the hand-off is set by current. The table gives the run on commit d573794
+(schematic).
 
-The sweep at tt and 1.8 V is given in the following table, from the circuit before the soft start. M8 is
-off at no load and holds the gate from 10 uA up. On the circuit with the soft start (commit 2952928),
-`make handoff` starts from a power-up and gives the same no-load point (1.2095 V), but finds no operating
-point at 10 uA or above from the no-load guesses, nor any at slow_cold (signoff/pending, handoff_sweep).
-
-| Load | VOUT | VG | N1 | I(M8) | Region |
+| Corner | Load | VOUT | M8 | Second output, net push | MG |
 |---|---|---|---|---|---|
-| 0 | 1.2095 V | 1.513 V | 1.738 V | 0 | A |
-| 10 uA | 1.2000 V | 1.388 V | 1.042 V | 37 nA | B |
-| 100 uA | 1.2000 V | 1.299 V | 0.876 V | 276 nA | B |
-| 1 mA | 1.1999 V | 1.197 V | 0.707 V | 1.49 uA | B |
-| 20 mA | 1.1992 V | 0.938 V | 0.415 V | 3.20 uA | B |
+| tt | 0 | 1.2000 V | 47 nA | 46 nA | 0 |
+| tt | 10 uA | 1.2000 V | 97 nA | 46 nA | 0 |
+| tt | 1 mA | 1.1999 V | 1.57 uA | 70 nA | 0 |
+| slow_cold | 0 | 1.2000 V | 38 nA | 36 nA | 0 |
+| slow_cold | 10 uA | 1.2000 V | 82 nA | 37 nA | 0 |
+| slow_cold | 1 mA | 1.1973 V | 418 nA | 32 nA | 502 nA |
+| fast_hot | 0 | 1.2024 V | 72 nA | 63 nA | 0 |
+| fast_hot | 10 uA | 1.2011 V | 127 nA | 63 nA | 0 |
+| fast_hot | 1 mA | 1.2000 V | 1.92 uA | 95 nA | 0 |
 
-At slow_cold and 1.4 V the sweep finds the bias off at every load, so it gives no region there.
+At slow_cold and 1.4 V the low catcher's sink MG joins at 100 uA and carries more than M8 at 1 mA, which is
+region C. MG's current is below 0.2 nA wherever the table gives 0.
 
 ### 2.2 Inner loops
 
 Each inner loop of the gate drive, every copy of the sensed current and every catcher, is measured at its
 own break by `make innerloops` (Tian's two injections at a cut in series with one device terminal, the
 operating point of the closed regulator from a power-up). The tables at the three corners stand in
-doc/design_review.rst, section 8. The stability proof is the quiet bench (section 4), which must hold the
-gate within 5 mV peak to peak at every listed load.
+doc/design_review.rst, section 8, from commit 7997893; on this circuit only the slow_cold cuts of the low
+catcher were rerun. The stability proof is the quiet bench (section 4), which must hold the gate within 5 mV
+peak to peak at every listed load, and `make quiet-samples` repeats it at no load and 10 uA on 10 mismatch
+samples at tt and slow_cold.
 
 ## 3. Use
 
@@ -152,10 +157,13 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
                    # (CORNER=slow_cold for another corner)
     make test      # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 
-Other targets: `make tables` remakes the gm/ID tables in tables/, `make handoff` prints the hand-off sweep,
-`make innerloops` measures the inner loops at one corner (LOADS=10u,1m and LOOPS=adaptive_tail select a
-part), and `make crossings`, `make regionbc` and `make quiet-samples` run the long cases outside CI, whose
-results stand in doc/crossings.md and doc/design_review.rst.
+Other targets: `make tables` remakes the gm/ID tables in tables/, `make handoff` runs the hand-off bench at
+three corners, `make innerloops` measures the inner loops at one corner (LOADS=10u,1m and LOOPS=adaptive_tail
+select a part), `make mismatch` splits the output's mismatch spread by matched group (doc/mismatch.md), and
+`make crossings`, `make regionbc` and `make quiet-samples` run the long cases outside CI, whose results stand
+in doc/crossings.md and doc/design_review.rst. The psrrterms bench, which no row uses, gives the two terms of
+the supply rejection at 1 kHz (the gate's following of VIN and the open-loop rejection, with FB held after
+the power-up).
 
 ## 4. Verification
 
