@@ -50,68 +50,64 @@ The cells are listed in the table below.
 ## 2. Results
 
 The table below is copied from the table of the CI sign-off run (`.ci/run` on a clean clone of commit
-056f48c with an empty HOME, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every
+1099901 with an empty HOME, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every
 figure comes from the schematic (transistors with estimated wire loads, no layout). Worst is the worst value
 over the corners, ESR values, supplies, loads and samples of the row, and a row that is not measured gives
-no figure. The whole of `.ci/run` took 1247 s (20 min 47 s), the configuration 1244 s, and the run ended
+no figure. The whole of `.ci/run` took 1098 s (18 min 18 s), the configuration 1090 s, and the run ended
 SIGNOFF OPEN with exit 0. The rows of the current limit ran their 30 samples at tt only. Every row that is
-not met stands in signoff/pending with its best figure and reason. A second clean-clone run on commit
-ead5947 (README, doc/ and scripts/innerloops.py changed, the last reading its corners from the limits file)
-took 1247 s, the configuration 1245 s, ended SIGNOFF OPEN with exit 0 and gave the same table.
+not met stands in signoff/pending with its best figure and reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| No-load ground current, bias and divider included | at most 2.5 | 1.6165 | uA | tt | 1.6165 | 1.6165 | met on the schematic |
-| Phase margin, worst load from 10 uA to 20 mA | at least 40 | 60.726 | deg | tt esr=0.01 | 60.726 | 63.178 | met on the schematic |
-| Undershoot, load 1 mA to 20 mA in 1 us | at most 80 | 27.999 | mV | fast_hot esr=0.01 | 26.706 | 27.999 | met on the schematic |
-| Overshoot, load 20 mA to 1 mA in 1 us | at most 80 | 20.138 | mV | slow_cold esr=0.01 | 10.101 | 20.138 | met on the schematic |
-| Settling within 1 percent after the rising load step | at most 30 | 6.1 | us | fast_hot esr=0.1 | 4.25 | 6.1 | met on the schematic |
-| Settling within 1 percent after the falling load step | at most 30 | 11.65 | us | slow_cold esr=0.01 | 0 | 11.65 | met on the schematic |
-| PSRR at 1 kHz, 10 mA load, VIN 1.6 V and 2.0 V | at least 50 |  | dB |  |  |  | not measured |
-| Lowest output over line and load, mean less 3 sigma of mismatch | at least 1.164 |  | V |  |  |  | not measured |
-| Highest output over line and load, mean plus 3 sigma of mismatch | at most 1.236 |  | V |  |  |  | not measured |
-| Time until the output stays within 1 percent | at most 300 | 273.8 | us | slow_cold vdd=1.8 | 124.6 | 273.8 | met on the schematic |
-| Highest output during start-up | at most 1.26 | 1.214 | V | fast_hot vdd=1.8 | 1.2073 | 1.214 | met on the schematic |
+| No-load ground current, bias and divider included | at most 2.5 | 1.5648 | uA | tt | 1.5648 | 1.5648 | met on the schematic |
+| Phase margin, worst load from 10 uA to 20 mA | at least 40 | 61.502 | deg | fast_hot esr=0.01 | 61.502 | 63.611 | met on the schematic |
+| Undershoot, load 1 mA to 20 mA in 1 us | at most 80 | 25.717 | mV | slow_cold esr=0.01 | 22.112 | 25.717 | met on the schematic |
+| Overshoot, load 20 mA to 1 mA in 1 us | at most 80 | 19.54 | mV | slow_cold esr=0.01 | 10.02 | 19.54 | met on the schematic |
+| Settling within 1 percent after the rising load step | at most 30 | 26.65 | us | slow_cold esr=0.01 | 5.4 | 26.65 | met on the schematic |
+| Settling within 1 percent after the falling load step | at most 30 | 11 | us | slow_cold esr=0.01 | 0 | 11 | met on the schematic |
+| PSRR at 1 kHz, 10 mA load, VIN 1.6 V and 2.0 V | at least 50 | 29.852 | dB | slow_cold esr=0.01 vdd=1.6 | 29.852 | 74.264 | missed on the schematic |
+| Lowest output over line and load, mean less 3 sigma of mismatch | at least 1.164 | 1.1859 | V | slow_cold, 3sigma of 30 samples | 1.1859 | 1.2055 | met on the schematic |
+| Highest output over line and load, mean plus 3 sigma of mismatch | at most 1.236 | 1.2144 | V | fast_hot, 3sigma of 30 samples | 1.1891 | 1.2144 | met on the schematic |
+| Time until the output stays within 1 percent | at most 300 | 267.2 | us | slow_cold vdd=1.8 | 122.2 | 267.2 | met on the schematic |
+| Highest output during start-up | at most 1.26 | 1.2128 | V | fast_hot vdd=1.8 | 1.208 | 1.2128 | met on the schematic |
 | Bias output current after a 1 ms VIN ramp, the cell starting on its own | at least 10 | 33.894 | nA | slow_cold | 33.894 | 85.448 | met on the schematic |
-| Largest output error at 0, 1 and 20 mA after power-up, typical corner | at most 12 | 9.457 | mV | tt | 9.457 | 9.457 | met on the schematic |
-| Largest output error at 0, 1 and 20 mA after power-up | at most 36 | 22.898 | mV | fast_hot | 7.819 | 22.898 | met on the schematic |
+| Largest output error at 0, 1 and 20 mA after power-up, typical corner | at most 12 | 8.896 | mV | tt | 8.896 | 8.896 | met on the schematic |
+| Largest output error at 0, 1 and 20 mA after power-up | at most 36 | 10.856 | mV | fast_hot | 7.551 | 10.856 | met on the schematic |
 | Model phase margin at 10 mA less the transistors', absolute | at most 6 |  | deg |  |  |  | not measured |
-| Undershoot, load 10 uA to 20 mA in 1 us | at most 150 | 91.002 | mV | slow_cold esr=0.01 iload_low=1e-05 | 55.174 | 91.002 | met on the schematic (stretch) |
-| PSRR at 1 MHz, 10 mA load | at least 35 | 31.382 | dB | tt esr=0.1 | 31.382 | 57.24 | missed on the schematic (stretch) |
-| Lowest limited current, output forced from 0 to 1.16 V | at least 26 | 46.259 | mA | tt sample 13 | 46.259 | 51.583 | met on the schematic |
-| Highest limited current, output forced from 0 to 1.16 V | at most 100 | 53.967 | mA | tt sample 28 | 48.564 | 53.967 | met on the schematic |
+| Undershoot, load 10 uA to 20 mA in 1 us | at most 150 | 95.565 | mV | slow_cold esr=0.01 iload_low=1e-05 | 78.059 | 95.565 | met on the schematic (stretch) |
+| PSRR at 1 MHz, 10 mA load | at least 35 | 31.968 | dB | tt esr=0.1 | 31.968 | 58.933 | missed on the schematic (stretch) |
+| Lowest limited current, output forced from 0 to 1.16 V | at least 26 | 45.449 | mA | tt sample 27 | 45.449 | 49.481 | met on the schematic |
+| Highest limited current, output forced from 0 to 1.16 V | at most 100 | 52.059 | mA | tt sample 24 | 47.777 | 52.059 | met on the schematic |
 | Settled current into a 10 mOhm short | at least 26 | 38.352 | mA | slow_cold | 38.352 | 74.471 | met on the schematic |
 | Settled current into a 10 mOhm short | at most 100 | 74.471 | mA | fast_hot | 38.352 | 74.471 | met on the schematic |
-| Time from the end of a 100 us short until the output stays within 1 percent | at most 300 | 68.4 | us | slow_cold | 31.1 | 68.4 | met on the schematic |
-| Gate ripple peak to peak at constant load after power-up | at most 5 | 0.41095 | mV | fast_hot iq_load=0 | 7.597e-07 | 0.41095 | met on the schematic |
-| EN rising at steady VIN into 60 Ohm, time until VOUT stays within 1.188 to 1.212 V | at most 300 | 279.6 | us | slow_cold | 95.6 | 279.6 | met on the schematic |
-| Phase margin from 10 uA to 1 mA in every mismatch sample, offset between the OTA's two outputs | at least 40 |  | deg |  |  |  | not measured |
-| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.6 and 1.8 V, regions B and C | at most 80 | 30.825 | mV | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 6.1573 | 30.825 | met on the schematic |
-| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.4 V, regions B and C | at most 80 | 31.578 | mV | tt esr=0.1 iload_low=0.001 vdd=1.4 | 7.3457 | 31.578 | met on the schematic |
-| Settling within 1 percent after the rising step, VIN 1.6 and 1.8 V | at most 30 | 4.7 | us | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 0 | 4.7 | met on the schematic |
-| Settling within 1 percent after the rising step, VIN 1.4 V | at most 30 | 5.25 | us | tt esr=0.1 iload_low=0.001 vdd=1.4 | 0 | 5.25 | met on the schematic |
+| Time from the end of a 100 us short until the output stays within 1 percent | at most 300 | 68.2 | us | slow_cold | 32.1 | 68.2 | met on the schematic |
+| Gate ripple peak to peak at constant load after power-up | at most 5 | 3.3017e-05 | mV | tt iq_load=0 | 9.721e-07 | 3.3017e-05 | met on the schematic |
+| EN rising at steady VIN into 60 Ohm, time until VOUT stays within 1.188 to 1.212 V | at most 300 | 282.4 | us | slow_cold | 95.6 | 282.4 | met on the schematic |
+| Phase margin from 10 uA to 1 mA in every mismatch sample, offset between the OTA's two outputs | at least 40 | 0 | deg | tt loop_to=0.001 sample 2 | 0 | 65.244 | missed on the schematic |
+| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.6 and 1.8 V, regions B and C | at most 80 | 26.817 | mV | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 6.1154 | 26.817 | met on the schematic |
+| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.4 V, regions B and C | at most 80 | 27.698 | mV | tt esr=0.1 iload_low=0.001 vdd=1.4 | 7.2912 | 27.698 | met on the schematic |
+| Settling within 1 percent after the rising step, VIN 1.6 and 1.8 V | at most 30 | 5.15 | us | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 0 | 5.15 | met on the schematic |
+| Settling within 1 percent after the rising step, VIN 1.4 V | at most 30 | 5.7 | us | tt esr=0.1 iload_low=0.001 vdd=1.4 | 0 | 5.7 | met on the schematic |
 
-The gate drive now holds still at every load: the quiet bench reads at most 0.41 mV of gate ripple (fast_hot,
-no load, where the output is still settling slowly), 0.063 mV at tt with no load, 0.032 mV at fast_hot and 3
-uA, and under 0.0001 mV at every other load and corner of this run, where the first class-AB circuit held 33
-to 196 mV at 100 uA and 1 mA over the corners (168 mV at 1 mA at tt) and about 33 mV at 3 uA (review runs on
-commit c3c2d3c, schematic). Most of the sensed current reaches the OTA's tail through a 5 kHz low-pass and a
-seventh stays direct, and M8's drain limit has a 0.5 uA floor (doc/failures.md, entries 30 to 34). With the
-470 kHz cycle gone, settling_fall reads at most 11.65 us against 37.4 us in the CI run of f974210, the loop
-bench's worst margin rose from 44.09 to 60.73 degrees, and the recovery from a short at slow_cold fell from
-128.7 to 68.4 us. The start-up at slow_cold slowed from 240.4 to 273.8 us, still inside 300 us. The class-AB
-gate drive takes the gate below the follower's floor in region C, and the soft start keeps start-up under 300
-us at every corner (doc/failures.md, entries 20 to 28).
+The accuracy rows are measured at every corner, each over 30 mismatch samples of the dc bench, and met: the
+lowest output, mean less 3 sigma, is 1.1859 V at slow_cold and the highest, mean plus 3 sigma, 1.2144 V at
+fast_hot. The second output's rest balance no longer depends on VIN - VG (RO2 returns to a replica of the
+no-load gate and the fixed sink is gone), which moved the no-load output at fast_hot from 1.255 to 1.2024 V
+(quiet bench, `signoff sim`, schematic). The folding sinks and the load mirror, which carried most of the
+mismatch spread, went to four times their area, and the spread at tt and 1.4 V fell from 7.1 to 3.6 mV sigma
+at no load (doc/mismatch.md). The gate holds still at every load and corner of the quiet bench, within
+3.3e-5 mV. The rising step's settling at slow_cold with ESR 10 mOhm reads 26.65 us, inside 30 us but up from
+6.1 us in the CI run of 056f48c; with ESR 100 mOhm it reads 6.05 us.
 
-Still missed: psrr_1k, where the operating point at slow_cold and 1.6 V lands on the bias core's zero-current
-state; the accuracy rows, whose dc bench skips its sweeps; offset_handoff, whose deck finds no operating
-point; and model_pm, with no model yet. At fast_hot with no load the output rests at 1.255 V after 160 ms
-(quiet bench, `signoff sim`, schematic), above the 1.236 V of accuracy_high, from the second output's rest
-balance, which the 0.5 uA floor worsened from 1.242 V by letting an estimated 30 nA of M8's leakage through
-(entry 33). The low catcher's loop at slow_cold and 20 mA crosses with 37.5 degrees at its own break, short of
-the 45 degrees that the plan asks (doc/design_review.rst, section 8). In this run signoff noted that some
-operating points of the loop, psrr, dc and startload benches converged only by ngspice's transient fallback,
-and that loopbc, which no row uses, was not run.
+Still missed: psrr_1k at slow_cold and 1.6 V (29.9 dB), where 10 mA lies in region C. There the gate follows
+VIN only 0.96 to 0.97 with the loop open, so the rejection rests on about 24 dB of loop gain at 1 kHz, and five
+recorded attempts reached at most 37.4 dB (doc/design_review.rst, section 10; doc/failures.md, entries 40 to
+44). offset_handoff gives a figure in every sample now, but 7 of 10 read 0 degrees from a loop sign that turns
+below 0.1 Hz while their crossover matches the good samples. model_pm waits for the loop model. The low
+catcher's own loop at slow_cold and 20 mA crosses with 39.2 degrees, short of the plan's 45 (pending row
+catcher_margin). In this run signoff noted that some operating points of the loop and startload benches
+converged only by ngspice's transient fallback, and that psrrterms, handoff and loopbc, which no row uses,
+were not run.
 
 ### 2.1 Hand-off
 
