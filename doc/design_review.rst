@@ -737,7 +737,8 @@ the loop open, which is set by |gmp (1 - a) + gds| |Zout|. The table gives both 
 1.6 V comes from the loop bench (24.4 dB, -87 degrees); at the crossings T is the psrr bench's figure less G.
 G comes from psrrterms. The loop bench gave the same 24.4 dB at 10 mA on commit 6af591d, before this
 section's changes, and on d259383. The first row's G and PSRR come from commits a62e703 and 5b9e2e8, whose
-region C gate drive is that of 6af591d.
+region C gate drive is that of 6af591d; the second row's G from commit 4cc691c and its PSRR from the CI run,
+on the circuit of d259383; the crossings' rows from `make crossings` on d259383 (doc/crossings.md).
 
 .. list-table::
    :header-rows: 1
@@ -758,6 +759,14 @@ region C gate drive is that of 6af591d.
      - 5.9
      - 24.4
      - 30.3
+   * - slow_cold, this circuit
+     - 1.6 V
+     - C
+     - 0.970, 0.049
+     - 0.0128
+     - 5.4
+     - 24.4
+     - 29.9
    * - slow_cold, attempt of entry 42
      - 1.6 V
      - C
