@@ -113,7 +113,7 @@ were not run.
 
 `make handoff` runs benches/handoff.sp at each load after its own power-up and gives the currents of the gate's
 drivers, averaged over the last time constant. With RO2 returned to the replica of the no-load gate, the second
-output rests balanced whatever VSG the pass device needs, and its push exceeds its sink by 36 to 63 nA (the
+output rests balanced whatever VSG the pass device needs, and at no load its push exceeds its sink by 36 to 63 nA (the
 copies' ratio error). M8 takes that surplus through the floor under its drain limit, so it holds the gate from
 no load up at every corner, and the hand-off is set by current. The table gives the run on commit d573794
 (schematic).
