@@ -27,13 +27,7 @@ Gload  vout    0  load_n 0 1
 xprobe probe xdut.ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
 
-* The sine on this node of its own holds the step near 200 ns through the first
-* 500 us, where longer steps stopped with timestep too small in a few mismatch
-* samples. Breakpoints would do the same at four times the cost.
-Bpace  pace_s    0       v = sin(6.2831853*180k*time)*v(pace_env)
-Venv   pace_env  0       pwl(0 1 500u 1 510u 0)
-Rpace  pace_s    pace_n  1
-Cpace  pace_n    0       1n
+.include pacer.inc
 
 .options method=gear reltol=1e-4
 .save v(vout) v(vin) v(xdut.rdy) i(vprobe)

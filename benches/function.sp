@@ -20,13 +20,7 @@ Iload  vout  0  pwl(0 0 4m 0 4.001m 1m 4.5m 1m 4.501m 20m 5m 20m)
 xprobe probe xdut.ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
 
-* The sine on this node of its own holds the step near 200 ns through the first
-* 500 us. With a fixed 0.5 us step, a few mismatch samples at 1.4 V stopped with
-* timestep too small 3.7 us into the power-up.
-Bpace  pace_s    0       v = sin(6.2831853*180k*time)*v(pace_env)
-Venv   pace_env  0       pwl(0 1 500u 1 510u 0)
-Rpace  pace_s    pace_n  1
-Cpace  pace_n    0       1n
+.include pacer.inc
 
 .options method=gear reltol=1e-4
 .save v(vout) v(vin) i(vprobe)

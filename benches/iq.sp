@@ -22,11 +22,7 @@ Vsup   vsup  0  pwl(0 0 10u {vdd})
 xprobe probe xdut.ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
 
-* power-up pacer, as in function.sp
-Bpace  pace_s    0       v = sin(6.2831853*180k*time)*v(pace_env)
-Venv   pace_env  0       pwl(0 1 500u 1 510u 0)
-Rpace  pace_s    pace_n  1
-Cpace  pace_n    0       1n
+.include pacer.inc
 
 .options method=gear reltol=1e-4
 .save v(vout) v(vin) v(xdut.rdy) i(vsup) i(vprobe)

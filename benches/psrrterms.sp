@@ -34,11 +34,7 @@ Rload  vout  0      120                 ; 10 mA at 1.2 V
 xprobe probe ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
 
-* power-up pacer, as in psrr.sp
-Bpace  pace_s    0       v = sin(6.2831853*180k*time)*v(pace_env)
-Venv   pace_env  0       pwl(0 1 500u 1 510u 0)
-Rpace  pace_s    pace_n  1
-Cpace  pace_n    0       1n
+.include pacer.inc
 
 .options method=gear reltol=1e-4
 .save v(vout) v(vin) v(vg) v(fb) v(rdy) i(vprobe)
@@ -73,32 +69,18 @@ echo "gds_over_gmp = $&gds_over_gmp"
 * Projection on two whole periods after one
 * ============================================================================
 
-let n = length(time)
-let later = time[1,n-1]
-let earlier = time[0,n-2]
-let tm = (later + earlier)/2
-let mask = (later - earlier)*(tm ge 2.6m)*(tm lt 4.6m)
-let span = mean(mask)
-let trend = tm - mean(mask*tm)/span
-let s = sin(2*pi*1k*(tm - 1.6m))
-let c = cos(2*pi*1k*(tm - 1.6m))
-let s = s - mean(mask*s*trend)/mean(mask*trend*trend)*trend
-let ss = mean(mask*s*s)
-let cc = mean(mask*c*c)
-let w_vin = (v(vin)[1,n-1] + v(vin)[0,n-2])/2
-let w_vout = (v(vout)[1,n-1] + v(vout)[0,n-2])/2
-let w_vg = (v(vg)[1,n-1] + v(vg)[0,n-2])/2
-foreach node vin vout vg
-  let w = w_$node - mean(mask*w_$node)/span
-  let sin_$node = mean(mask*w*s)/ss
-  let cos_$node = mean(mask*w*c)/cc
-end
+set proj_gate = vg
+let proj_freq = 1k
+let proj_start = 1.6m
+let proj_from = 2.6m
+let proj_to = 4.6m
+source $ROOT/benches/project.ctl
 
 * a is the share of VIN that VG follows with the loop open; the open-loop
 * rejection is the VIN to VOUT ratio with FB held
 let a_open = sin_vg/sin_vin
 let a_quadrature = cos_vg/sin_vin
-let rejection_open = 20*log10(sqrt(sin_vin^2 + cos_vin^2)/sqrt(sin_vout^2 + cos_vout^2))
+let rejection_open = 20*log10(amp_vin/amp_vout)
 meas tran fb_a avg v(fb) from=2.6m to=2.7m
 meas tran fb_b avg v(fb) from=4.5m to=4.6m
 let fb_drift_uv = 1e6*(fb_b - fb_a)

@@ -46,10 +46,6 @@ def write_config():
     CONFIG.write_text("\n".join(lines))
 
 
-def commit():
-    return describe(ROOT)
-
-
 def run(bench, corner, vdd):
     folder = OUT / f"{bench}.{corner}"
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench,
@@ -68,7 +64,7 @@ def run(bench, corner, vdd):
 
 def main():
     write_config()
-    revision = commit()
+    revision = describe(ROOT)
     failures = 0
     table = ["| Crossing | Bench | Figures | Rows | Run |", "|---|---|---|---|---|"]
 

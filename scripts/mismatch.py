@@ -344,10 +344,6 @@ def sigma_mv(rows, figure):
 # ============================================================================
 
 
-def commit():
-    return describe(ROOT)
-
-
 def device_areas(table, devices):
     parts = []
     for cell, names in table.items():
@@ -471,7 +467,7 @@ def main():
         print(f"{len(members)} devices in {len(GROUPS)} groups, copies under {OUT.relative_to(ROOT)}")
         return 0
 
-    revision = commit()
+    revision = describe(ROOT)
     command = "python3 scripts/mismatch.py " + " ".join(sys.argv[1:])
     simulations = sum(min(2, arguments.samples) if name == "none" else arguments.samples for name, _ in runs)
     if not arguments.report:

@@ -169,9 +169,10 @@ node that keeps the power-up transient from stopping near VIN 1 V). No bench dri
 the regulator. RDY, the start-up hold and every other inner net run as built.
 
 Every figure that needs no small-signal analysis comes from a transient that starts with a power-up from a
-10 us VIN ramp. In the iq, dc, psrr and function benches a bench node of its own carries a 180 kHz sine
-through the first 500 us, and in the quiet, hand-off and loop benches a pulse source places breakpoints every
-200 ns there, which hold the step near 200 ns where longer steps stop with timestep too small. Each bench prints the regulator's state and
+10 us VIN ramp. The iq, dc, psrr, psrrterms and function benches include benches/pacer.inc, whose 180 kHz
+sine on a node of its own runs through the first 500 us, and in the quiet, hand-off and loop benches a pulse
+source places breakpoints every 200 ns there; both hold the step near 200 ns where longer steps stop with
+timestep too small. Each bench prints the regulator's state and
 withholds its figures when the regulator is off: bias below 10 nA, RDY below VIN/2, or VOUT more than 5% from
 1.2 V.
 
@@ -179,7 +180,7 @@ withholds its figures when the regulator is off: bias below 10 nA, RDY below VIN
 |---|---|---|
 | iq | power-up at 1.8 V with the off-chip capacitor charged to 1.2 V, 40 ms, no load | ground current averaged where C dVOUT/dt is below 25 nA |
 | dc | one power-up at 1.4 V, then VIN 1.4, 1.6 and 2.0 V at 0, 10 uA, 1 mA and 20 mA, reached by 1 ms ramps | each point's VOUT once C dVOUT/dt, from the halves of a 1 ms window, is below 25 nA in two windows in a row; 200 windows at most |
-| psrr | power-up at 10 mA, then 10 mV at 1 MHz for 8 us and 10 mV at 1 kHz for 3 ms on VIN | VOUT and VIN projected on the sine and cosine over whole periods after the first, with a straight-line drift removed |
+| psrr | power-up at 10 mA, then 10 mV at 1 MHz for 8 us and 10 mV at 1 kHz for 3 ms on VIN | VOUT and VIN projected on the sine and cosine over whole periods after the first, with a straight-line drift removed (benches/project.ctl, shared with psrrterms) |
 | function, step, startup, limit, short, startload, quiet | power-up, then their loads | as the configuration lists |
 
 Operating points stay for the loop bench alone. Its guesses name only nets that the drawn core will keep: the
