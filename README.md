@@ -50,10 +50,10 @@ The cells are listed in the table below.
 ## 2. Results
 
 The table below is copied from the table of the CI sign-off run (`.ci/run` on a clean clone of commit
-1099901 with an empty HOME, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every
+df52ed9 with an empty HOME, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every
 figure comes from the schematic (transistors with estimated wire loads, no layout). Worst is the worst value
 over the corners, ESR values, supplies, loads and samples of the row, and a row that is not measured gives
-no figure. The whole of `.ci/run` took 1098 s (18 min 18 s), the configuration 1090 s, and the run ended
+no figure. The whole of `.ci/run` took 989 s (16 min 29 s), the configuration 978 s, and the run ended
 SIGNOFF OPEN with exit 0. The rows of the current limit ran their 30 samples at tt only. Every row that is
 not met stands in signoff/pending with its best figure and reason.
 
