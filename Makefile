@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := iq loop step psrr dc quiet startup bias function
 CORNER  ?= tt
 
-.PHONY: sim test pytest signoff pending tables handoff innerloops
+.PHONY: sim test pytest signoff pending tables handoff innerloops layout extracted
 
 # regulator benches at one corner, figures printed; a miss fails at the end
 sim:
@@ -18,7 +18,18 @@ sim:
 	if [ -n "$$missed" ]; then echo "== missed or not run at $(CORNER):$$missed"; exit 1; fi
 
 # unit tests, whole sign-off, open items
-test: pytest signoff pending
+test: pytest extracted signoff pending
+
+# drawn core: the kit's PCells, the core, then Magic's extraction with its
+# parallel fingers merged
+PYTHON_EXE ?= /opt/eda/bin/python3
+layout:
+	$(PYTHON_EXE) layout/devices.py build/gds/devices.gds
+	$(PYTHON) layout/core.py --devices build/gds/devices.gds --out build/gds/schald_core.gds
+
+extracted: layout
+	signoff extract signoff/core.toml schald_core
+	$(PYTHON) layout/merge.py build/extracted/schald_core.spice build/extracted/schald_core.merged.spice
 
 pytest:
 	$(PYTHON) -m pytest -q tests

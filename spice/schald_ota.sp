@@ -37,7 +37,10 @@ xrsa5  SA4  SA5  VSS  rhigh w=0.5u l=145u
 xrsa6  SA5  SA6  VSS  rhigh w=0.5u l=145u
 xrsa7  SA6  SA7  VSS  rhigh w=0.5u l=145u
 xrsa8  SA7  SAG  VSS  rhigh w=0.5u l=145u
-xcsa   SAG  VSS  cap_cmim w=82u l=82u  ; 10 pF, corner near 5 kHz
+xcsa1  SAG  VSS  cap_cmim w=41u l=41u  ; four plates, 10 pF in all, corner near 5 kHz
+xcsa2  SAG  VSS  cap_cmim w=41u l=41u
+xcsa3  SAG  VSS  cap_cmim w=41u l=41u
+xcsa4  SAG  VSS  cap_cmim w=41u l=41u
 xmsa   PA   SAG  CAP  VSS  sg13_hv_nmos w=12u  l=2u  ; 1.2 x the sensed current, low-passed
 xmsf   PA   ISNS CAP  VSS  sg13_hv_nmos w=2u   l=2u  ; 0.2 x direct, a seventh of the old loop gain, under 0 dB
 xmcap  CAP  IBP  VSS  VSS  sg13_hv_nmos w=56u  l=4u  ; 28 units, limits the copy to 1.4 uA

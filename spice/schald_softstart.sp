@@ -18,7 +18,10 @@
 xmsi   SS   IBN  VIN  VIN  sg13_hv_pmos w=1.2u l=4u  ; 30 nA; 25 nA took 301 us into 60 Ohm at slow_cold; in triode once SS reaches VIN
 xmsf   SF   IBN  VIN  VIN  sg13_hv_pmos w=2u   l=4u  ; one unit, 50 nA more while SB is high, so the ramp is fast up to VOUT 0.9 V
 xmsw   SS   SB   SF   VSS  sg13_hv_nmos w=1u   l=1u  ; switch, opens as SB falls
-xcss   SS   VSS  cap_cmim w=90u  l=90u  ; 12 pF: VOUT rises at 13 V/ms to 0.9 V, then at 5 V/ms, slow enough for the light-load loop at the end
+xcss1  SS   VSS  cap_cmim w=45u  l=45u  ; four plates, 12 pF in all: VOUT rises at 13 V/ms to 0.9 V, then at 5 V/ms, slow enough for the light-load loop at the end
+xcss2  SS   VSS  cap_cmim w=45u  l=45u
+xcss3  SS   VSS  cap_cmim w=45u  l=45u
+xcss4  SS   VSS  cap_cmim w=45u  l=45u
 
 * ============================================================================
 * Boost flag, high while SS is below about one NMOS threshold
