@@ -10,6 +10,7 @@
 # the slot and the net's track.
 
 import argparse
+import json
 import os
 
 import gdstk
@@ -56,6 +57,7 @@ class Row:
     def __init__(self):
         self.polygons, self.references, self.drops = [], [], []
         self.right, self.top, self.bottom = 0.0, 0.0, -1.3
+        self.offset, self.label = 0.0, ""
 
 
 class Core:
@@ -297,6 +299,7 @@ class Core:
                 y += width(net) / 2 + GAP
             y += CHANNEL_GAP - GAP
             offset = y - row.bottom
+            row.offset = offset
             for net, track in y_track.items():
                 x0, x1 = nets[net]
                 if net in trunks:
@@ -339,18 +342,21 @@ class Core:
 # ============================================================================
 
 def items_of(band, table):
-    """Drawn units of a band's entries, in order: (shape, nets)."""
-    items = []
+    """Drawn units of a band's entries, in order: (shape, nets), and the devices drawn."""
+    items, names = [], []
     for entry in band:
         if entry in plan.GROUPS:
             items += [(shape, nets) for shape, nets, _ in plan.group_units(entry, table)]
+            names += [f"{entry}:{name}" for name in plan.GROUPS[entry]["units"].values()]
         elif entry.endswith("*"):
             for name in sorted((n for n in table if n.startswith(entry[:-1])),
                                key=lambda n: (len(n), n)):
                 items += plan.units(name, table[name])
+                names.append(name)
         else:
             items += plan.units(entry, table[entry])
-    return items
+            names.append(entry)
+    return items, names
 
 
 def wrap(items, limit):
@@ -371,8 +377,10 @@ def wrap(items, limit):
 def build(devices_gds, out):
     core = Core(devices_gds)
     table = plan.devices()
+    drawn = []
     for kind, band in plan.BANDS:
-        items = items_of(band, table)
+        items, names = items_of(band, table)
+        drawn += names
         for row in wrap(items, plan.ROW_WIDTH):
             if kind in ("nmos", "pmos"):
                 core.mos_row(kind, row)
@@ -380,10 +388,23 @@ def build(devices_gds, out):
                 core.resistor_row(row)
             else:
                 core.mim_row(row)
+            core.rows[-1].label = band[0] if len(band) == 1 else ""
+    missing = sorted(set(table) - {name.split(":")[-1] for name in drawn})
+    twice = sorted({name for name in drawn if drawn.count(name) > 1})
+    if missing or twice:
+        raise SystemExit(f"devices not drawn: {missing}; drawn twice: {twice}")
+
     _, ports = plan.netlist.core_devices()
     core.assemble(set(ports))
     os.makedirs(os.path.dirname(out), exist_ok=True)
     core.library.write_gds(out)
+    boxes = {}
+    for row in (row for row in core.rows if row.label):
+        box = [0.0, row.offset + row.bottom, row.right, row.offset + row.top]
+        old = boxes.get(row.label, box)
+        boxes[row.label] = [min(old[0], box[0]), min(old[1], box[1]), max(old[2], box[2]), max(old[3], box[3])]
+    with open(os.path.splitext(out)[0] + ".rows.json", "w") as rows:
+        json.dump(boxes, rows, indent=1)
 
 
 def main():

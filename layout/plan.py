@@ -48,7 +48,7 @@ GROUPS = {
 
 # A band is packed left to right and wraps at ROW_WIDTH. Every device of the
 # core appears once, in a band or as a group's unit.
-ROW_WIDTH = 260.0
+ROW_WIDTH = 270.0
 BANDS = [
     ("nmos", ["sinks", "xota.xmnb", "xota.xmsn", "xota.xmcn2", "xota.xmcp1", "xota.xmsa", "xota.xmsf",
               "xota.xmcap", "xota.xmsb", "xota.xmc1", "xota.xmc2", "xota.xmcl", "xota.xmdr", "xota.xmdk",
