@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := iq loop step psrr dc quiet startup bias function
 CORNER  ?= tt
 
-.PHONY: sim test pytest signoff pending tables handoff innerloops layout extracted
+.PHONY: sim test pytest signoff pending tables handoff innerloops layout extracted pictures
 
 # regulator benches at one corner, figures printed; a miss fails at the end
 sim:
@@ -26,6 +26,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 layout:
 	$(PYTHON_EXE) layout/devices.py build/gds/devices.gds
 	$(PYTHON) layout/core.py --devices build/gds/devices.gds --out build/gds/schald_core.gds
+
+# pictures of the drawn core in doc/
+pictures: layout
+	$(PYTHON_EXE) layout/render.py build/gds/schald_core.gds doc/core_layout.png --width 400
+	$(PYTHON_EXE) layout/render.py build/gds/schald_core.gds doc/core_pair.png --width 800 --rows pair_low,pair_high
 
 extracted: layout
 	signoff extract signoff/core.toml schald_core

@@ -90,11 +90,14 @@ while k < 6
   alter @vload[pwl] = [ 0 $&load_was $&t_start $&load_was $&t_ramp $&load 10 $&load ]
   let t_stop = t_ramp
 
-  * settled once C dVOUT/dt stays below 25 nA in two windows in a row
+  * settled once C dVOUT/dt stays below 25 nA in two windows in a row; a
+  * point whose VOUT still swings over 5 mV in its second window is
+  * cycling, and waiting longer only costs time
   let held = 0
   let windows = 0
   let stalled = 0
-  while (held lt 2) and (windows lt windows_max) and (stalled eq 0)
+  let cycling = 0
+  while (held lt 2) and (windows lt windows_max) and (stalled eq 0) and (cycling eq 0)
     let t_stop = t_stop + window
     delete all
     stop when time > $&t_stop
@@ -109,6 +112,11 @@ while k < 6
     meas tran vout_first avg v(vout) from=$&t_begin to=$&t_half
     meas tran vout_last  avg v(vout) from=$&t_half  to=$&t_end
     let drift_na = 1e9*1u*abs(vout_last - vout_first)/(window/2)
+    meas tran vout_high max v(vout) from=$&t_begin to=$&t_end
+    meas tran vout_low  min v(vout) from=$&t_begin to=$&t_end
+    if (windows ge 1) and (vout_high - vout_low gt 5m)
+      let cycling = 1
+    end
     if drift_na lt 25
       let held = held + 1
     else
@@ -139,11 +147,14 @@ while k < 6
   if stalled eq 1
     set settled = "stopped"
   end
+  if cycling eq 1
+    set settled = "cycling"
+  end
   echo "point $&load_ma mA: FB less VREF $&offset mV, VOUT $&vout_v V, C dVOUT/dt $&drift_na nA, $&wait_ms ms after the ramp, $settled, bias $&ibias_na nA, $state"
   if abs(offset) gt abs(worst_mv)
     let worst_mv = offset
   end
-  if stalled eq 1
+  if (stalled eq 1) or (cycling eq 1)
     break
   end
   let load_was = load

@@ -888,3 +888,39 @@ ratio error), and M8 takes that surplus through the floor under its drain limit 
 table comes from `make handoff` on commit d573794 (schematic, each load after its own power-up, means over the
 last time constant). At slow_cold the low catcher's MG joins at 100 uA and carries more than M8 at 1 mA, the
 start of region C at 1.4 V.
+
+11. The drawn core
+==================
+
+The core is drawn from its schematic by layout/core.py on the kit's PCells and checked by signoff/core.toml:
+the kit's KLayout DRC, Magic's LVS against spice/schald_core.sp, and extraction for capacitance only. The
+kit's deck holds the latch-up rule LU.b and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), so
+the script places ties and spaces by construction and no second checker of them is written. The findings on
+the drawn core are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A unit of a matched mirror drawn on the wrong side, for example one unit of the high catcher's output
+       on its diode (the catcher's gain falls from 20 to 9.5)
+     - weakens the gate's push after a falling load
+     - every unit is one kit device, so LVS sees the changed widths
+     - planted fault tests/faults/catcher_unit_on_diode.patch, caught by LVS of signoff/core.toml
+   * - L2
+     - Magic's extraction gives one transistor a finger, 721 in all, and every regulator bench slows with them
+     - blocks CI's 30 minutes
+     - layout/merge.py joins fingers and units into one device each, with summed widths and junction areas
+     - pex of both configurations, which compares the merged netlist with the schematic and Magic's capacitance
+   * - L3
+     - slow_cold, 20 mA: with the drawn finger counts the regulator falls into a 160 kHz cycle between the two
+       catchers, on the extracted core and on the schematic alike
+     - blocks no_cycle at slow_cold
+     - none yet; the regulator's rows run on the schematic core with single fingers
+     - core_offset row at slow_cold and the pending row extracted_regulator (open)

@@ -57,7 +57,7 @@ class Row:
     def __init__(self):
         self.polygons, self.references, self.drops = [], [], []
         self.right, self.top, self.bottom = 0.0, 0.0, -1.3
-        self.offset, self.label = 0.0, ""
+        self.offset, self.label, self.units = 0.0, "", []
 
 
 class Core:
@@ -81,8 +81,9 @@ class Core:
                                 layer=layer[0], datatype=layer[1])
         (target.append(shape) if target is not None else self.cell.add(shape))
 
-    def cuts(self, layer, x0, y0, x1, y1, size=VIA, gap=VIA_GAP):
-        """Square cuts centred in a box."""
+    def cuts(self, layer, x0, y0, x1, y1, size=VIA, gap=VIA_GAP, margin=0.05):
+        """Square cuts centred in a box, at least margin inside its edges."""
+        x0, y0, x1, y1 = x0 + margin, y0 + margin, x1 - margin, y1 - margin
         nx = max(1, int((x1 - x0 + gap) // (size + gap)))
         ny = max(1, int((y1 - y0 + gap) // (size + gap)))
         sx = (x0 + x1 - nx * size - (nx - 1) * gap) / 2
@@ -157,16 +158,17 @@ class Core:
 
     def mos_row(self, kind, items):
         self.row = row = Row()
-        finger = max(shape[1] / shape[3] * 1e6 for shape, _ in items)
-        tie_y = finger + 0.5 + 2 * max(width(n) for _, nets in items for n in nets) + GAP + 1.3
+        finger = max(shape[1] / shape[3] * 1e6 for shape, _, _ in items)
+        tie_y = finger + 0.5 + 2 * max(width(n) for _, nets, _ in items for n in nets) + GAP + 1.3
 
         x, wells = 0.0, []
-        for shape, nets in items:
+        for shape, nets, tag in items:
             body = nets[3]
             if kind == "pmos" and wells and wells[-1][0] != body:
                 x += WELL_GAP
             start = x
             x, top = self.mos_slot(x, shape, nets, tie_y)
+            row.units.append((tag, start, x))
             assert top + 0.5 < tie_y - 0.4, "bars reach the tie"
             if kind == "pmos" and wells and wells[-1][0] == body:
                 wells[-1][2] = x
@@ -186,8 +188,8 @@ class Core:
             else:
                 self.rect(NWELL, x0, -1.1, x1, tie_y + 1.1)
             self.rect(METAL1, x0 + inset, tie_y - 0.3, x1 - inset, tie_y + 0.3)
-            self.cuts(CONT, x0 + inset + 0.1, tie_y - 0.2, x1 - inset - 0.1, tie_y + 0.2, size=CUT, gap=0.34)
-            self.cuts(VIA1, x0 + inset + 0.1, tie_y - 0.2, x1 - inset - 0.1, tie_y + 0.2, gap=0.6)
+            self.cuts(CONT, x0 + inset + 0.1, tie_y - 0.2, x1 - inset - 0.1, tie_y + 0.2, size=CUT, gap=0.34, margin=0)
+            self.cuts(VIA1, x0 + inset + 0.1, tie_y - 0.2, x1 - inset - 0.1, tie_y + 0.2, gap=0.6, margin=0)
             self.rect(METAL2, x0, tie_y - width(body) / 2, x1, tie_y + width(body) / 2)
         self.rect(TGO, -0.4, -1.3, row.right + 0.4, tie_y + 1.4)
         row.top = tie_y + 1.4
@@ -202,7 +204,7 @@ class Core:
         """rhigh bodies side by side, each end on a Metal2 pad with its drop."""
         self.row = row = Row()
         x, top = 0.0, 0.0
-        for shape, nets in items:
+        for shape, nets, _ in items:
             name = plan.cell_name(shape)
             pads = self.boxes(name, METAL1)
             body = self.boxes(name, (128, 0))[0]
@@ -242,9 +244,10 @@ class Core:
         """Plates side by side; the top plate drops through a TopMetal1 strap."""
         self.row = row = Row()
         x = 0.0
-        for shape, nets in items:
+        for shape, nets, tag in items:
             name = plan.cell_name(shape)
             size = shape[1] * 1e6
+            row.units.append((tag, x, x + size + 1.2))
             self.place(name, x + 0.6, 5.0)
             plate_top, plate_bottom = nets[0], nets[1]
 
@@ -261,7 +264,7 @@ class Core:
             self.drop(plate_top, tx, 1.5, bar=False)
             x += size + 1.2 + 2.4
         row.right, row.bottom = x - 2.4, 0.0
-        row.top = 5.0 + max(shape[1] for shape, _ in items) * 1e6 + 0.6
+        row.top = 5.0 + max(shape[1] for shape, _, _ in items) * 1e6 + 0.6
         self.rows.append(row)
         self.row = None
 
@@ -346,15 +349,15 @@ def items_of(band, table):
     items, names = [], []
     for entry in band:
         if entry in plan.GROUPS:
-            items += [(shape, nets) for shape, nets, _ in plan.group_units(entry, table)]
+            items += plan.group_units(entry, table)
             names += [f"{entry}:{name}" for name in plan.GROUPS[entry]["units"].values()]
         elif entry.endswith("*"):
             for name in sorted((n for n in table if n.startswith(entry[:-1])),
                                key=lambda n: (len(n), n)):
-                items += plan.units(name, table[name])
+                items += [(shape, nets, name) for shape, nets in plan.units(name, table[name])]
                 names.append(name)
         else:
-            items += plan.units(entry, table[entry])
+            items += [(shape, nets, entry) for shape, nets in plan.units(entry, table[entry])]
             names.append(entry)
     return items, names
 
@@ -362,14 +365,14 @@ def items_of(band, table):
 def wrap(items, limit):
     """Splits items into rows no wider than limit, by the shapes' widths."""
     rows, current, used = [], [], 0.0
-    for shape, nets in items:
+    for shape, nets, tag in items:
         kind, w, l, ng = shape
         size = (l * 1e6 + 0.4) * ng + 2.0 if kind in ("nmos", "pmos") else w * 1e6 + 3.0
         size = max(size, 4 * 0.7 + 1.0)
         if current and used + size > limit:
             rows.append(current)
             current, used = [], 0.0
-        current.append((shape, nets))
+        current.append((shape, nets, tag))
         used += size
     return rows + [current] if current else rows
 
@@ -401,8 +404,12 @@ def build(devices_gds, out):
     boxes = {}
     for row in (row for row in core.rows if row.label):
         box = [0.0, row.offset + row.bottom, row.right, row.offset + row.top]
-        old = boxes.get(row.label, box)
-        boxes[row.label] = [min(old[0], box[0]), min(old[1], box[1]), max(old[2], box[2]), max(old[3], box[3])]
+        old = boxes.get(row.label, {"box": box, "units": []})
+        old["box"] = [min(old["box"][0], box[0]), min(old["box"][1], box[1]),
+                      max(old["box"][2], box[2]), max(old["box"][3], box[3])]
+        old["units"] += [[tag, x0, row.offset + row.bottom, x1, row.offset + row.top]
+                         for tag, x0, x1 in row.units]
+        boxes[row.label] = old
     with open(os.path.splitext(out)[0] + ".rows.json", "w") as rows:
         json.dump(boxes, rows, indent=1)
 

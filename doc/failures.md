@@ -533,3 +533,48 @@ sink, against the sensed-current loops that cross near 100 kHz at those loads. F
 device at twice their length and width (128 um2), and the load mirror and its copies likewise (64 um2). Every
 load of the quiet bench then held still at all three corners, the loop at tt read 61.7 degrees and the spread
 3.62, 3.14 and 2.87 mV sigma at 0, 1 and 20 mA.
+
+## 53. First drawn core against the kit's DRC
+
+The first GDS from layout/core.py failed two rules in `signoff run` (KLayout deck of the kit). NW.e1 (51
+places): the NWell around each PMOS run enclosed its N+ tie by 0.3 um, where 0.62 um is needed inside
+ThickGateOx. V2.c1 (210 places): each MIM plate's drop placed a Via2 at its top end, where the via stack
+starts on Metal3 and there is no Metal2. Fix: ties inset 0.7 um from the well's ends and the well 1.1 um
+above the tie, and no Via2 at the top of a drop that starts on a via stack. LVS then matched 158 devices
+and 12 ports on the first run.
+
+## 54. Via arrays on 0.6 um wires
+
+Widening D8, the follower's drain, to 0.6 um broke V2.c, V2.c1, M3.c and M3.c1 (56 places): the cut array
+filled the wire edge to edge, two 0.19 um vias with 0.22 um between them. Fix: every cut array keeps 0.05
+um inside its box, so a 0.6 um wire gets one via.
+
+## 55. Extracted core with one transistor a finger
+
+Magic writes every finger of a multi-finger PCell, and every unit of a matched group, as its own transistor:
+721 devices against the schematic's 104, 522 of them PMOS (231 fingers of the gate replica alone), each a
+model evaluation in every step of every bench. That netlist was not simulated. Fix:
+layout/merge.py joins fingers and units with the same terminals, model and length into one device with
+summed widths, junction areas and perimeters and ng set to the finger count, and drops the 26 dummies whose
+terminals are all on one net. That netlist is the `extracted` view of both configurations, which signoff
+checks against the schematic and against Magic's capacitance. The iq bench on it took 20 s against 16 s on
+the schematic (`signoff sim`, tt).
+
+## 56. Relaxation cycle at slow_cold and 20 mA with the drawn fingers
+
+With the extracted core in the regulator, the quiet bench at slow_cold and 20 mA did not settle. A 1.8 ms
+probe of that bench (power-up, 20 mA from 1 ms, hand-run in ngspice from the run deck of `signoff sim`) showed
+a cycle of 6.2 us: N1 at its high end (1.26 V) lets the high catcher push VG up to 0.9 V and VOUT falls to
+1.17 V; N1 then slews down in about 1.5 us to 0.09 V, where the low catcher turns on, MG pulls VG down to 0.18 V
+and VOUT rises to 1.23 V; N1 slews back up and the high catcher fires again. The same cycle appeared with
+every wiring capacitor removed from the extraction, and on the schematic once each device carried the drawn
+finger count (ng as drawn, with every width, length and connection equal to the extraction's). On the
+extracted netlist every finger count set back to 1 held VG still (at 0.4345 V), as did the catchers alone, or
+the rest alone, at one finger. Cause: the finger widths of the drawn units (1 um for the low catcher's mirror,
+4 um for MG, 8 um for the second output's mirrors) move the mirrors' real ratios and junction capacitances,
+and the region C balance at slow_cold had too little margin to absorb that. Attempts on the extracted netlist,
+all still cycling: MG at 6 or 4 units, xmlst at 6 or 8 units, MG at 4 with the high catcher at 10 units, the
+tail cap doubled or quadrupled, the wiring capacitance on N1, on every buffer net or on N2 left out, and N2's
+0.6 pF moved to VOUT. On the schematic with the drawn fingers, MG at 6 units or xmlst at 8 units each held
+still. Not fixed: the regulator's rows stay on the schematic core with single fingers, and the core's offset
+row, which runs on the extracted core, stops its 20 mA point at slow_cold as cycling.
