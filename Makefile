@@ -32,8 +32,11 @@ pictures: layout
 	$(PYTHON_EXE) layout/render.py build/gds/schald_core.gds doc/core_layout.png --width 400
 	$(PYTHON_EXE) layout/render.py build/gds/schald_core.gds doc/core_pair.png --width 800 --rows pair_low,pair_high
 
+# Magic's netlist comes from the core's configuration less its extracted key,
+# which names the merged netlist that this target writes
 extracted: layout
-	signoff extract signoff/core.toml schald_core
+	sed '/^extracted /d' signoff/core.toml > build/core_magic.toml
+	signoff extract build/core_magic.toml schald_core
 	$(PYTHON) layout/merge.py build/extracted/schald_core.spice build/extracted/schald_core.merged.spice
 
 pytest:
