@@ -562,19 +562,34 @@ the schematic (`signoff sim`, tt).
 
 ## 56. Relaxation cycle at slow_cold and 20 mA with the drawn fingers
 
-With the extracted core in the regulator, the quiet bench at slow_cold and 20 mA did not settle. A 1.8 ms
-probe of that bench (power-up, 20 mA from 1 ms, hand-run in ngspice from the run deck of `signoff sim`) showed
-a cycle of 6.2 us: N1 at its high end (1.26 V) lets the high catcher push VG up to 0.9 V and VOUT falls to
-1.17 V; N1 then slews down in about 1.5 us to 0.09 V, where the low catcher turns on, MG pulls VG down to 0.18 V
-and VOUT rises to 1.23 V; N1 slews back up and the high catcher fires again. The same cycle appeared with
-every wiring capacitor removed from the extraction, and on the schematic once each device carried the drawn
-finger count (ng as drawn, with every width, length and connection equal to the extraction's). On the
-extracted netlist every finger count set back to 1 held VG still (at 0.4345 V), as did the catchers alone, or
-the rest alone, at one finger. Cause: the finger widths of the drawn units (1 um for the low catcher's mirror,
-4 um for MG, 8 um for the second output's mirrors) move the mirrors' real ratios and junction capacitances,
-and the region C balance at slow_cold had too little margin to absorb that. Attempts on the extracted netlist,
-all still cycling: MG at 6 or 4 units, xmlst at 6 or 8 units, MG at 4 with the high catcher at 10 units, the
-tail cap doubled or quadrupled, the wiring capacitance on N1, on every buffer net or on N2 left out, and N2's
-0.6 pF moved to VOUT. On the schematic with the drawn fingers, MG at 6 units or xmlst at 8 units each held
-still. Not fixed: the regulator's rows stay on the schematic core with single fingers, and the core's offset
-row, which runs on the extracted core, stops its 20 mA point at slow_cold as cycling.
+With the extracted core in the regulator, the quiet bench at slow_cold and 20 mA did not settle. Probes of that
+bench (its run deck from `signoff sim`, cut to a 1.8 ms transient with 20 mA from 1 ms and run by hand in
+ngspice) showed a cycle of about 6.5 us. VG bottoms at 0.18 V and VOUT rises, the current through Cc turns N1
+around, and N1 slews from 0.2 to 1.3 V in about 1.5 us while the low catcher shuts off and M8 is off. Near 1.3
+V the high catcher pushes VG to 0.9 V and VOUT falls; N1 slews back down, and at 0.09 V the low catcher pulls
+VG to 0.18 V again. The same cycle appeared on the schematic once each device carried the drawn finger count
+(every width, length, finger count and connection equal to the extraction's), and on the extracted netlist
+with every wiring capacitor left out. The unit mirrors' real ratios moved with the finger width (a dc run at
+ss and 0 C): the low catcher's xmlk/xmlcd from 8.9 to 10.0, xmhp/xmhpd from 19.3 to 20.0, xmg/xmgd from 8.3
+to 8.0 and the second output's sink from 11.7 to 12.0.
+
+Cause: an inner loop with too little margin, VOUT through Cc, N2 and xmc2 to N1, the low catcher, VG, the
+pass device and back to VOUT. xmc2 runs at 0.47 uA, so above about 38 kHz the current through Cc no longer
+follows dVOUT/dt, and the loop is a double integrator near -160 degrees from 30 to 200 kHz. Broken at Cc's
+bottom plate with FB held, it crossed at 224 kHz with 12 degrees on the schematic with the drawn fingers and
+at 237 kHz with -29 degrees on the extracted netlist, where LCD's 139 fF of wiring tips it over: the extracted
+equilibrium grows from a 1 uA kick even with the main loop open. On the schematic the equilibrium is stable
+but the cycle coexists with it; the schematic with single fingers also falls into it after an 8 mA, 2 us kick
+on VOUT. Tian's injection at FB reads about 94 degrees there, with a resonance near 224 kHz that leaves 3 dB
+of gain margin.
+
+Attempts, all still cycling on the extracted netlist: MG at 6 or 4 units, xmlst at 6 or 8 units, xmlk at 5
+units, xmlcd at 2 to 4 units, MG at 4 with the high catcher at 10 units, xm8 at a fifth, the tail cap doubled
+or quadrupled, xm9 at two or three times with xmlst halved (which held the schematic still at 5, 10 and 20 mA,
+1.6 V and tt), 0.6 or 1.35 pF from N1 to VOUT, and the wiring capacitance on N1, on every buffer net or on N2
+left out. Raising xmc2's current by doubling the folding sinks (with xmpu at a third, xm9 doubled and xmlst
+halved) lifted the loop to 30 degrees on the schematic and 14 degrees extracted and held both still, but the
+larger diode-side branch trips the release comparator, whose sink then draws 0.66 mA at tt with no load;
+re-ratioing xmrn broke the start-up. Not fixed: the regulator's rows stay on the schematic core with single
+fingers, and the core's offset row, which runs on the extracted core, stops its 20 mA point at slow_cold as
+cycling.
