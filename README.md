@@ -50,64 +50,71 @@ The cells are listed in the table below.
 ## 2. Results
 
 The table below is copied from the table of the CI sign-off run (`.ci/run` on a clean clone of commit
-df52ed9 with an empty HOME, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every
-figure comes from the schematic (transistors with estimated wire loads, no layout). Worst is the worst value
-over the corners, ESR values, supplies, loads and samples of the row, and a row that is not measured gives
-no figure. The whole of `.ci/run` took 989 s (16 min 29 s), the configuration 978 s, and the run ended
-SIGNOFF OPEN with exit 0. The rows of the current limit ran their 30 samples at tt only. Every row that is
-not met stands in signoff/pending with its best figure and reason.
+da03162 with an empty HOME, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every
+figure comes from the schematic: the core is simulated from spice/schald_core.sp with single-finger devices,
+not from its extracted layout (section 3), and the pass array carries its estimated wire loads. Worst is the
+worst value over the corners, ESR values, supplies, loads and samples of the row, and a row that is not
+measured gives no figure. The whole of `.ci/run` took 1283 s (21 min 23 s): 229 s for signoff/core.toml and
+1039 s for signoff/schald.toml, and both runs ended SIGNOFF OPEN with exit 0. The rows of the current limit
+ran their 30 samples at tt only. Every row that is not met stands in signoff/pending with its best figure and
+reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | No-load ground current, bias and divider included | at most 2.5 | 1.5648 | uA | tt | 1.5648 | 1.5648 | met on the schematic |
-| Phase margin, worst load from 10 uA to 20 mA | at least 40 | 61.502 | deg | fast_hot esr=0.01 | 61.502 | 63.611 | met on the schematic |
-| Undershoot, load 1 mA to 20 mA in 1 us | at most 80 | 25.717 | mV | slow_cold esr=0.01 | 22.112 | 25.717 | met on the schematic |
-| Overshoot, load 20 mA to 1 mA in 1 us | at most 80 | 19.54 | mV | slow_cold esr=0.01 | 10.02 | 19.54 | met on the schematic |
-| Settling within 1 percent after the rising load step | at most 30 | 26.65 | us | slow_cold esr=0.01 | 5.4 | 26.65 | met on the schematic |
-| Settling within 1 percent after the falling load step | at most 30 | 11 | us | slow_cold esr=0.01 | 0 | 11 | met on the schematic |
-| PSRR at 1 kHz, 10 mA load, VIN 1.6 V and 2.0 V | at least 50 | 29.852 | dB | slow_cold esr=0.01 vdd=1.6 | 29.852 | 74.264 | missed on the schematic |
-| Lowest output over line and load, mean less 3 sigma of mismatch | at least 1.164 | 1.1859 | V | slow_cold, 3sigma of 30 samples | 1.1859 | 1.2055 | met on the schematic |
-| Highest output over line and load, mean plus 3 sigma of mismatch | at most 1.236 | 1.2144 | V | fast_hot, 3sigma of 30 samples | 1.1891 | 1.2144 | met on the schematic |
-| Time until the output stays within 1 percent | at most 300 | 267.2 | us | slow_cold vdd=1.8 | 122.2 | 267.2 | met on the schematic |
-| Highest output during start-up | at most 1.26 | 1.2128 | V | fast_hot vdd=1.8 | 1.208 | 1.2128 | met on the schematic |
+| Phase margin, worst load from 10 uA to 20 mA | at least 40 | 61.816 | deg | fast_hot esr=0.01 | 61.816 | 63.934 | met on the schematic |
+| Undershoot, load 1 mA to 20 mA in 1 us | at most 80 | 25.578 | mV | slow_cold esr=0.01 | 21.781 | 25.578 | met on the schematic |
+| Overshoot, load 20 mA to 1 mA in 1 us | at most 80 | 19.268 | mV | slow_cold esr=0.01 | 9.7118 | 19.268 | met on the schematic |
+| Settling within 1 percent after the rising load step | at most 30 | 10.7 | us | slow_cold esr=0.01 | 5.35 | 10.7 | met on the schematic |
+| Settling within 1 percent after the falling load step | at most 30 | 10.7 | us | slow_cold esr=0.01 | 0 | 10.7 | met on the schematic |
+| PSRR at 1 kHz, 10 mA load, VIN 1.6 V and 2.0 V | at least 50 | 29.852 | dB | slow_cold esr=0.01 vdd=1.6 | 29.852 | 75.363 | missed on the schematic |
+| Lowest output over line and load, mean less 3 sigma of mismatch | at least 1.164 | 1.1855 | V | slow_cold, 3sigma of 30 samples | 1.1855 | 1.2052 | met on the schematic |
+| Highest output over line and load, mean plus 3 sigma of mismatch | at most 1.236 | 1.2136 | V | fast_hot, 3sigma of 30 samples | 1.1872 | 1.2136 | met on the schematic |
+| Time until the output stays within 1 percent | at most 300 | 267 | us | slow_cold vdd=1.8 | 122.2 | 267 | met on the schematic |
+| Highest output during start-up | at most 1.26 | 1.2127 | V | fast_hot vdd=1.8 | 1.208 | 1.2127 | met on the schematic |
 | Bias output current after a 1 ms VIN ramp, the cell starting on its own | at least 10 | 33.894 | nA | slow_cold | 33.894 | 85.448 | met on the schematic |
-| Largest output error at 0, 1 and 20 mA after power-up, typical corner | at most 12 | 8.896 | mV | tt | 8.896 | 8.896 | met on the schematic |
-| Largest output error at 0, 1 and 20 mA after power-up | at most 36 | 10.856 | mV | fast_hot | 7.551 | 10.856 | met on the schematic |
+| Largest output error at 0, 1 and 20 mA after power-up, typical corner | at most 12 | 8.841 | mV | tt | 8.841 | 8.841 | met on the schematic |
+| Largest output error at 0, 1 and 20 mA after power-up | at most 36 | 10.79 | mV | fast_hot | 7.696 | 10.79 | met on the schematic |
 | Model phase margin at 10 mA less the transistors', absolute | at most 6 |  | deg |  |  |  | not measured |
-| Undershoot, load 10 uA to 20 mA in 1 us | at most 150 | 95.565 | mV | slow_cold esr=0.01 iload_low=1e-05 | 78.059 | 95.565 | met on the schematic (stretch) |
-| PSRR at 1 MHz, 10 mA load | at least 35 | 31.968 | dB | tt esr=0.1 | 31.968 | 58.933 | missed on the schematic (stretch) |
-| Lowest limited current, output forced from 0 to 1.16 V | at least 26 | 45.449 | mA | tt sample 27 | 45.449 | 49.481 | met on the schematic |
-| Highest limited current, output forced from 0 to 1.16 V | at most 100 | 52.059 | mA | tt sample 24 | 47.777 | 52.059 | met on the schematic |
+| Undershoot, load 10 uA to 20 mA in 1 us | at most 150 | 94.163 | mV | slow_cold esr=0.01 iload_low=1e-05 | 75.478 | 94.163 | met on the schematic (stretch) |
+| PSRR at 1 MHz, 10 mA load | at least 35 | 31.839 | dB | tt esr=0.1 | 31.839 | 57.509 | missed on the schematic (stretch) |
+| Lowest limited current, output forced from 0 to 1.16 V | at least 26 | 45.454 | mA | tt sample 10 | 45.454 | 50.436 | met on the schematic |
+| Highest limited current, output forced from 0 to 1.16 V | at most 100 | 52.849 | mA | tt sample 18 | 47.759 | 52.849 | met on the schematic |
 | Settled current into a 10 mOhm short | at least 26 | 38.352 | mA | slow_cold | 38.352 | 74.471 | met on the schematic |
 | Settled current into a 10 mOhm short | at most 100 | 74.471 | mA | fast_hot | 38.352 | 74.471 | met on the schematic |
-| Time from the end of a 100 us short until the output stays within 1 percent | at most 300 | 68.2 | us | slow_cold | 32.1 | 68.2 | met on the schematic |
-| Gate ripple peak to peak at constant load after power-up | at most 5 | 3.3017e-05 | mV | tt iq_load=0 | 9.721e-07 | 3.3017e-05 | met on the schematic |
-| EN rising at steady VIN into 60 Ohm, time until VOUT stays within 1.188 to 1.212 V | at most 300 | 282.4 | us | slow_cold | 95.6 | 282.4 | met on the schematic |
-| Phase margin from 10 uA to 1 mA in every mismatch sample, offset between the OTA's two outputs | at least 40 | 0 | deg | tt loop_to=0.001 sample 2 | 0 | 65.244 | missed on the schematic |
-| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.6 and 1.8 V, regions B and C | at most 80 | 26.817 | mV | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 6.1154 | 26.817 | met on the schematic |
-| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.4 V, regions B and C | at most 80 | 27.698 | mV | tt esr=0.1 iload_low=0.001 vdd=1.4 | 7.2912 | 27.698 | met on the schematic |
-| Settling within 1 percent after the rising step, VIN 1.6 and 1.8 V | at most 30 | 5.15 | us | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 0 | 5.15 | met on the schematic |
-| Settling within 1 percent after the rising step, VIN 1.4 V | at most 30 | 5.7 | us | tt esr=0.1 iload_low=0.001 vdd=1.4 | 0 | 5.7 | met on the schematic |
+| Time from the end of a 100 us short until the output stays within 1 percent | at most 300 | 65.6 | us | slow_cold | 32.2 | 65.6 | met on the schematic |
+| Gate ripple peak to peak at constant load after power-up | at most 5 | 4.7131e-05 | mV | tt iq_load=0 | 8.776e-07 | 4.7131e-05 | met on the schematic |
+| EN rising at steady VIN into 60 Ohm, time until VOUT stays within 1.188 to 1.212 V | at most 300 | 281.4 | us | slow_cold | 95.8 | 281.4 | met on the schematic |
+| Phase margin from 10 uA to 1 mA in every mismatch sample, offset between the OTA's two outputs | at least 40 | 0 | deg | tt loop_to=0.001 sample 1 | 0 | 64.021 | missed on the schematic |
+| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.6 and 1.8 V, regions B and C | at most 80 | 26.526 | mV | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 5.8561 | 26.526 | met on the schematic |
+| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.4 V, regions B and C | at most 80 | 27.492 | mV | tt esr=0.1 iload_low=0.001 vdd=1.4 | 7.2556 | 27.492 | met on the schematic |
+| Settling within 1 percent after the rising step, VIN 1.6 and 1.8 V | at most 30 | 4.9 | us | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 0 | 4.9 | met on the schematic |
+| Settling within 1 percent after the rising step, VIN 1.4 V | at most 30 | 5.65 | us | tt esr=0.1 iload_low=0.001 vdd=1.4 | 0 | 5.65 | met on the schematic |
 
 The accuracy rows are measured at every corner, each over 30 mismatch samples of the dc bench, and met: the
-lowest output, mean less 3 sigma, is 1.1859 V at slow_cold and the highest, mean plus 3 sigma, 1.2144 V at
-fast_hot. The second output's rest balance no longer depends on VIN - VG (RO2 returns to a replica of the
-no-load gate and the fixed sink is gone), which moved the no-load output at fast_hot from 1.255 to 1.2024 V
-(quiet bench, `signoff sim`, schematic). The folding sinks and the load mirror, which carried most of the
-mismatch spread, went to four times their area, and the spread at tt and 1.4 V fell from 7.1 to 3.6 mV sigma
-at no load (doc/mismatch.md). The gate holds still at every load and corner of the quiet bench, within
-3.3e-5 mV. The rising step's settling at slow_cold with ESR 10 mOhm reads 26.65 us, inside 30 us but up from
-6.1 us in the CI run of 056f48c; with ESR 100 mOhm it reads 6.05 us.
+lowest output, mean less 3 sigma, is 1.1855 V at slow_cold and the highest, mean plus 3 sigma, 1.2136 V at
+fast_hot. The gate holds still at every load and corner of the quiet bench, within 4.7e-5 mV. Against the
+previous CI run (commit df52ed9) the schematic lost N1's 50 fF wire estimate, now left to the extraction, and
+Cc, the tail filter capacitor and the soft-start capacitor became equal plates of the same area. The rising
+step's settling at slow_cold with ESR 10 mOhm moved from 26.65 to 10.7 us, and the other figures by at most
+4 percent, apart from the quiet bench's gate ripple, which stays below 5e-5 mV.
 
 Still missed: psrr_1k at slow_cold and 1.6 V (29.9 dB), where 10 mA lies in region C. There the gate follows
 VIN only 0.96 to 0.97 with the loop open, so the rejection rests on about 24 dB of loop gain at 1 kHz, and five
 recorded attempts reached at most 37.4 dB (doc/design_review.rst, section 10; doc/failures.md, entries 40 to
-44). offset_handoff gives a figure in every sample now, but 7 of 10 read 0 degrees from a loop sign that turns
+44). offset_handoff gives a figure in every sample, but 7 of 10 read 0 degrees from a loop sign that turns
 below 0.1 Hz while their crossover matches the good samples. model_pm waits for the loop model. The low
 catcher's own loop at slow_cold and 20 mA crosses with 39.2 degrees, short of the plan's 45 (pending row
-catcher_margin). In this run signoff noted that some operating points of the loop and startload benches
-converged only by ngspice's transient fallback, and that psrrterms, handoff and loopbc, which no row uses,
-were not run.
+catcher_margin), and the loop through Cc and the low catcher has 12 degrees once the devices carry the drawn
+finger counts (doc/failures.md, entry 56). In this run signoff noted that some operating points of the loop
+and startload benches converged only by ngspice's transient fallback, and that psrrterms, handoff and loopbc,
+which no row uses, were not run.
+
+The core's own configuration, signoff/core.toml, ran on the drawn core in the same CI run: the kit's DRC found
+no violation, LVS matched 158 devices and 12 ports, pex passed on the merged extraction with 8791 fF of wiring
+(area 2.71e5 um2), and the planted layout fault was caught (build/signoff/core/report.json). Its one row, the OTA's systematic offset, has no figure because the slow_cold run stopped its
+20 mA point as cycling (FB less VREF 5.83 mV on average, VOUT 1.2117 V); the tt and fast_hot runs gave -0.4318
+and 1.8889 mV against a limit of 3.5 mV (build/signoff/core/spec/core/*/run.log of the same CI run).
 
 ### 2.1 Hand-off
 
