@@ -590,6 +590,36 @@ or quadrupled, xm9 at two or three times with xmlst halved (which held the schem
 left out. Raising xmc2's current by doubling the folding sinks (with xmpu at a third, xm9 doubled and xmlst
 halved) lifted the loop to 30 degrees on the schematic and 14 degrees extracted and held both still, but the
 larger diode-side branch trips the release comparator, whose sink then draws 0.66 mA at tt with no load;
-re-ratioing xmrn broke the start-up. Not fixed: the regulator's rows stay on the schematic core with single
+re-ratioing xmrn seemed to break the start-up, but that probe had also resized the soft start's RDY inverter,
+which shares the name xmrn. Not fixed: the regulator's rows stay on the schematic core with single
 fingers, and the core's offset row, which runs on the extracted core, stops its 20 mA point at slow_cold as
 cycling.
+
+A candidate set, tried on the same probes but not yet applied to the schematic or the layout, raises xmc2's
+current and keeps the release comparator and the low clamp in step. The changed and added devices are listed
+below. The folding sinks at twice their width put each folded branch at about 1.5 times the tail, so the push
+drops to a third and the release sink's reference rises to 1.75 times the tail. xmrpc cascodes the release
+copy, because at 20 mA xmp3 leaves saturation under its cascode and the bare copy then reads high enough to
+trip the comparator at every corner.
+
+    xmcn2  NCAS NCAS VSS  VSS  sg13_hv_nmos w=0.4u l=14u
+    xmf1   F1   NF   VSS  VSS  sg13_hv_nmos w=64u  l=4u ng=8
+    xmf2   N2   NF   VSS  VSS  sg13_hv_nmos w=64u  l=4u ng=8
+    xmpu   PU   PL   VIN  VIN  sg13_hv_pmos w=32u  l=4u ng=4
+    xm9    VG   P9   VIN  VIN  sg13_hv_pmos w=100u l=1u ng=10
+    xmlrd  LREF LREF VSS  VSS  sg13_hv_nmos w=0.5u l=16u
+    xmlst  P9   LCD  VIN  VIN  sg13_hv_pmos w=6u   l=1u ng=6
+    xmrp   RP   PL   VIN  VIN  sg13_hv_pmos w=16u  l=4u ng=2
+    xmrpc  REL  PCAS RP   VIN  sg13_hv_pmos w=10u  l=1u
+    xmrn   REL  NF   VSS  VSS  sg13_hv_nmos w=56u  l=4u ng=10
+
+On the probes at slow_cold and 20 mA it held both the schematic with the drawn fingers and the extracted
+netlist (resized by hand, without new wiring) still, with 42.3 and 39.0 degrees on the Cc loop, though only
+4 dB of gain margin near 708 kHz on the extracted one. Both were still at 10, 5 and 1 mA, and the schematic
+at 20 mA at tt and fast_hot. VOUT at slow_cold and 20 mA read 1.1896 V. The no-load ground current rose to
+1.856 uA at tt (the iq bench on a copy of the project), the start-up settled in 187 us at tt and 334 us at
+slow_cold, and the release sink stayed off at rest at every corner and tripped 66 to 86 mV above the rest
+output. A higher NCAS or wider cascodes gave the sinks more headroom but made the extracted probe cycle
+again. Not run on it: the dc bench with mismatch, the step, short, start-up into load, quiet and psrr
+benches, the comparator's mismatch, and a drawn and extracted layout.
+
