@@ -618,7 +618,7 @@ netlist (resized by hand, without new wiring) still, with 42.3 and 39.0 degrees 
 4 dB of gain margin near 708 kHz on the extracted one. Both were still at 10, 5 and 1 mA, and the schematic
 at 20 mA at tt and fast_hot. VOUT at slow_cold and 20 mA read 1.1896 V. The no-load ground current rose to
 1.856 uA at tt (the iq bench on a copy of the project), the start-up settled in 187 us at tt and 334 us at
-slow_cold, and the release sink stayed off at rest at every corner and tripped 66 to 86 mV above the rest
+slow_cold (at fast_hot the no-load output read 1.2135 V 1 ms after the power-up, just outside 1 percent), and the release sink stayed off at rest at every corner and tripped 66 to 86 mV above the rest
 output. A higher NCAS or wider cascodes gave the sinks more headroom but made the extracted probe cycle
 again. Not run on it: the dc bench with mismatch, the step, short, start-up into load, quiet and psrr
 benches, the comparator's mismatch, and a drawn and extracted layout.
