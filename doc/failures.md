@@ -623,3 +623,11 @@ output. A higher NCAS or wider cascodes gave the sinks more headroom but made th
 again. Not run on it: the dc bench with mismatch, the step, short, start-up into load, quiet and psrr
 benches, the comparator's mismatch, and a drawn and extracted layout.
 
+The candidate was then applied with every device at its drawn finger count (xmrn as seven 8 um fingers),
+redrawn (the sinks' group as D, six S, ABABABAB F BABABABA, six S, D; the load group as D UU R ABBA R UU D; the
+low catcher's group as D, five K, LLL C LLL, five K, D; xmrpc beside xmp3c) and extracted: DRC and LVS passed
+and `signoff sim` of the regulator on the extracted core gave an iq of 1.856 uA at tt and a still gate in the
+quiet bench at slow_cold with 1 and 10 mA, at tt with 0 and 20 mA and at fast_hot with 0. At slow_cold and
+20 mA the gate cycled at 410 kHz, 333 mV peak to peak (VOUT 1.184 to 1.198 V), a faster and smaller cycle
+than before, near where the hand-resized probe had only 4 dB of gain margin. The change was not kept.
+
