@@ -629,5 +629,14 @@ low catcher's group as D, five K, LLL C LLL, five K, D; xmrpc beside xmp3c) and 
 and `signoff sim` of the regulator on the extracted core gave an iq of 1.856 uA at tt and a still gate in the
 quiet bench at slow_cold with 1 and 10 mA, at tt with 0 and 20 mA and at fast_hot with 0. At slow_cold and
 20 mA the gate cycled at 410 kHz, 333 mV peak to peak (VOUT 1.184 to 1.198 V), a faster and smaller cycle
-than before, near where the hand-resized probe had only 4 dB of gain margin. The change was not kept.
+than before, near where the hand-resized probe had only 4 dB of gain margin. On the extracted netlist of that
+drawing, MG at 6 or 4 units, xmlk at 7 units, both, or 300 fF more on MGD only shrank the cycle, and xmlst at
+4 units held the gate still (hand-run probes). With xmlst at 4 units (the low catcher's group as D, five K,
+LL C LL, five K, D), drawn and extracted, the quiet bench held the gate within 1.2e-4 mV at slow_cold and 20
+mA (`signoff sim`), and `signoff run signoff/schald.toml` on the extracted core met every row that the
+schematic meets but one: startup_into_load read 372.8 us at slow_cold (limit 300), because the output
+settles at 1.1882 V into 60 Ohm there, 0.2 mV inside the band: with xmf2 at 73 mV VDS the output at 20 mA
+sits about 10 mV low. In that run psrr_1k read 27.9 dB at slow_cold and 1.6 V, and 6 of the 10 offset_handoff samples met.
+The change was not kept, since a row once met may not be missed; the sinks' headroom at full load is the
+next step.
 
