@@ -76,10 +76,12 @@ class Core:
     # ------------------------------------------------------------------------
 
     def rect(self, layer, x0, y0, x1, y1):
-        target = self.row.polygons if self.row else None
         shape = gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
                                 layer=layer[0], datatype=layer[1])
-        (target.append(shape) if target is not None else self.cell.add(shape))
+        if self.row:
+            self.row.polygons.append(shape)
+        else:
+            self.cell.add(shape)
 
     def cuts(self, layer, x0, y0, x1, y1, size=VIA, gap=VIA_GAP, margin=0.05):
         """Square cuts centred in a box, at least margin inside its edges."""
