@@ -76,7 +76,7 @@ innerloops:
 # Long runs outside CI, results recorded in doc/crossings.md
 # ============================================================================
 
-.PHONY: crossings regionbc quiet-samples mismatch
+.PHONY: crossings regionbc quiet-samples handoff-samples mismatch
 
 # shortest benches at ss 0 C 2.0 V, ff 70 C 1.4 V and passives against transistors
 crossings:
@@ -101,6 +101,13 @@ quiet-samples:
 	  'corners = ["tt", "slow_cold"]' 'reason  = "a few nanoamperes of mismatch decide which device holds N1 at light load"' \
 	  'at      = {iq_load = [0, 1e-5]}' > $(QUIET_SAMPLES)
 	signoff sim $(QUIET_SAMPLES) quiet_light $(if $(JOBS),-j $(JOBS)) --out build/quiet_samples/run
+
+# hand-off conductances at no load and 1 mA on 30 mismatch samples at tt and slow_cold
+# (SAMPLES=2 for a short run)
+HANDOFF_SAMPLES := build/handoff_samples
+handoff-samples:
+	signoff sim signoff/schald.toml handoff --corner tt,slow_cold --at iq_load=0,1e-3 \
+	  --samples $(or $(SAMPLES),30) $(if $(JOBS),-j $(JOBS)) --out $(HANDOFF_SAMPLES)
 
 # VOUT sigma of each matched group alone on fixed-seed samples (SAMPLES=10 JOBS=2 VDD=1.4)
 mismatch:

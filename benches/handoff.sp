@@ -1,7 +1,7 @@
 * Schald gate drivers at constant load after power-up
 
 * ----------------------------------------------------------------------------
-* handoff.sp    Currents of the gate's drivers at one load
+* handoff.sp    Currents and conductances of the gate's drivers
 * ----------------------------------------------------------------------------
 
 .param esr=0.01 iq_load=1m
@@ -28,6 +28,13 @@ Iload  vout  0  pwl(0 0 {tload-10u} 0 {tload} {iq_load})
 xprobe probe xdut.ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
 
+* RO2 probe, one of its twenty segments on its own source. mm_ok=0 holds the copy
+* at its nominal value, and RO2 taken from it omits the segments' mismatch. A
+* fixed bias serves because the segment's resistance moves by a few ppm with
+* its terminals anywhere from 0.3 to 1.3 V above the body.
+xrcopy rcopy 0 0 rhigh w=0.5u l=145u mm_ok=0
+Vrcopy rcopy 0 dc 0.1
+
 * power-up breakpoints, as in quiet.sp
 Vgrid  grid_n  0  pulse(0 1 0 200n 200n 0 400n 1250)
 Rgrid  grid_n  0  1meg
@@ -41,6 +48,12 @@ Rstep  tstep_n 0  {tmax}
 .save @n.xdut.xcore.xbuf.xm8.nsg13_hv_pmos[ids] @n.xdut.xcore.xbuf.xmpuc.nsg13_hv_pmos[ids]
 .save @n.xdut.xcore.xbuf.xmskc.nsg13_hv_nmos[ids] @n.xdut.xcore.xbuf.xm9.nsg13_hv_pmos[ids]
 .save @n.xdut.xcore.xbuf.xmg.nsg13_hv_nmos[ids] @n.xdut.xcore.xbuf.xmhp.nsg13_hv_pmos[ids]
+.save @n.xdut.xcore.xbuf.xm8.nsg13_hv_pmos[gm] @n.xdut.xcore.xbuf.xmg.nsg13_hv_nmos[gm]
+.save @n.xdut.xcore.xbuf.xmpuc.nsg13_hv_pmos[gm] @n.xdut.xcore.xbuf.xmpuc.nsg13_hv_pmos[gmb]
+.save @n.xdut.xcore.xbuf.xmpuc.nsg13_hv_pmos[gds] @n.xdut.xcore.xbuf.xmpu.nsg13_hv_pmos[gds]
+.save @n.xdut.xcore.xbuf.xmskc.nsg13_hv_nmos[gm] @n.xdut.xcore.xbuf.xmskc.nsg13_hv_nmos[gmb]
+.save @n.xdut.xcore.xbuf.xmskc.nsg13_hv_nmos[gds] @n.xdut.xcore.xbuf.xmsk.nsg13_hv_nmos[gds]
+.save v(rcopy) i(vrcopy)
 
 .control
 set num_threads = 1
@@ -84,8 +97,47 @@ echo "mg_na = $&mg_na"
 echo "hp_na = $&hp_na"
 echo "vr_minus_vg_mv = $&vr_minus_vg_mv"
 echo "vsg8_mv = $&vsg8_mv"
+
+* ============================================================================
+* Conductances on VG
+* ============================================================================
+
+meas tran gm_m8    avg @n.xdut.xcore.xbuf.xm8.nsg13_hv_pmos[gm]     from=$&t_wait to=$&t_stop
+meas tran gm_mg    avg @n.xdut.xcore.xbuf.xmg.nsg13_hv_nmos[gm]     from=$&t_wait to=$&t_stop
+meas tran gm_pc    avg @n.xdut.xcore.xbuf.xmpuc.nsg13_hv_pmos[gm]   from=$&t_wait to=$&t_stop
+meas tran gmb_pc   avg @n.xdut.xcore.xbuf.xmpuc.nsg13_hv_pmos[gmb]  from=$&t_wait to=$&t_stop
+meas tran gds_pc   avg @n.xdut.xcore.xbuf.xmpuc.nsg13_hv_pmos[gds]  from=$&t_wait to=$&t_stop
+meas tran gds_pu   avg @n.xdut.xcore.xbuf.xmpu.nsg13_hv_pmos[gds]   from=$&t_wait to=$&t_stop
+meas tran gm_sc    avg @n.xdut.xcore.xbuf.xmskc.nsg13_hv_nmos[gm]   from=$&t_wait to=$&t_stop
+meas tran gmb_sc   avg @n.xdut.xcore.xbuf.xmskc.nsg13_hv_nmos[gmb]  from=$&t_wait to=$&t_stop
+meas tran gds_sc   avg @n.xdut.xcore.xbuf.xmskc.nsg13_hv_nmos[gds]  from=$&t_wait to=$&t_stop
+meas tran gds_sk   avg @n.xdut.xcore.xbuf.xmsk.nsg13_hv_nmos[gds]   from=$&t_wait to=$&t_stop
+meas tran v_copy   avg v(rcopy)    from=$&t_wait to=$&t_stop
+meas tran i_copy   avg i(vrcopy)   from=$&t_wait to=$&t_stop
+
+* Second output: RO2 as twenty copies of the segment, and the push and the
+* sink each as a cascode over its mirror, whose output conductance is
+* gds_c gds_m / (gm_c + gmb_c + gds_c + gds_m). That form also holds once a
+* cascode leaves saturation and its gds takes over.
+let ro2_mohm = 1e-6*20*v_copy/abs(i_copy)
+let g_push = abs(gds_pc*gds_pu)/(abs(gm_pc) + abs(gmb_pc) + abs(gds_pc) + abs(gds_pu))
+let g_sink = abs(gds_sc*gds_sk)/(abs(gm_sc) + abs(gmb_sc) + abs(gds_sc) + abs(gds_sk))
+let g2 = 1/(1e6*ro2_mohm) + g_push + g_sink
+let g2_us = 1e6*g2
+let gm8_ratio = abs(gm_m8)/g2
+let hold_ratio = gm8_ratio
+if abs(gm_mg) gt abs(gm_m8)
+  let hold_ratio = abs(gm_mg)/g2
+end
+echo "ro2_mohm = $&ro2_mohm"
+
+* regulator off: bias below 10 nA, RDY low or VOUT more than 5 % off
 if (abs(vout_v - 1.2) gt 0.06) or (rdy_v lt vin_v/2) or (ibias_na lt 10)
-  echo "regulator off in the window"
+  echo "regulator off in the window, g2_us, gm8_ratio and hold_ratio not measured"
+else
+  echo "g2_us = $&g2_us"
+  echo "gm8_ratio = $&gm8_ratio"
+  echo "hold_ratio = $&hold_ratio"
 end
 .endc
 

@@ -640,3 +640,84 @@ sits about 10 mV low. In that run psrr_1k read 27.9 dB at slow_cold and 1.6 V, a
 The change was not kept, since a row once met may not be missed; the sinks' headroom at full load is the
 next step.
 
+
+## 57. Hand-off bounds on the sensed current, snap into a relaxation cycle
+
+Every driver of VG but the second output was bounded by a copy of the sensed current less 5 nA, which put the
+hand-off near 10 uA at tt: a 2 x copy of ISNS against 10 nA from a fifth of the bias unit, its excess mirrored
+into a diode HN, which then gated M8's drain limit (40 x), the follower bias M9 (5 x), a new sink xmgb in MG's
+source (20 x) and the high catcher's cap (2 x). The 0.5 uA floor under M8 was removed. The tail's static
+source was split into 1 um fingers like its replica, whose narrow width had read 9 % high and left the second
+output pushing 46 nA more than it sank; xmsk, xmpu, the folding sinks and the load mirror carried their drawn
+8 um units. The hand-off bench's devices, probed at tt (`signoff sim` on a copy of the bench with more
+devices saved), showed region A as planned at no load: M8 at 0.02 nA, MG at 2 pA, push 323.3 nA against sink
+323.0 nA and VOUT 1.2015 V. At 1 mA the regulator fell into a 106 us relaxation cycle, VOUT from 1.151 to
+1.283 V and VG from 0.59 to 1.78 V.
+
+Cause: the positive loop of entry 2. Below the hand-off N1 rests on the low clamp, because any load makes the
+second output sink more than it pushes, which steers the pair against the main output. Once the bound opens,
+M8 is a sink that grows with the sensed current and snaps VG down. The output overshoots, N1 flies to the
+high clamp, the second output, M9 and the high catcher push VG to VIN, MP turns off, every bound closes again
+and the output droops until the next snap. Not kept; the next attempts slowed the bounds.
+
+## 58. Bounds on the low-passed sensed current, and smaller ratios
+
+The same circuit with the 2 x copy taken from SAG, the adaptive tail's 5 kHz low-pass of ISNS, was still at
+no load and at 1 mA (M8 1.49 uA, VOUT 1.1999 V), but cycled at 10 uA and 30 uA (30 uA: period about 1.2 ms,
+VOUT 1.1905 to 1.2177 V). With M8's drain limit at 10 x and MG's bound at 10 x it cycled at 10 uA, 30 uA, 100
+uA and 1 mA, and again on the unfiltered copy. Cause: the drain-limited loop's gain, 35 gmp / (2000 g2) with
+g2 the second output's 0.23 uS, is about 21 at 10 uA, so a 32 us low-pass delays the snap by less than the
+main loop needs to lift N1. Not kept.
+
+## 59. A slow threshold diode, and the band where neither region holds
+
+With 20 pF (eight 2.5 pF plates) on the gate of the threshold's PMOS diode, whose pole then sits at a few
+kilohertz while it carries a few nanoamperes, and the ratios of entry 57, the gate was still at 30 uA, 100 uA
+and 1 mA at tt (30 uA in region B: M8 88 nA, N1 0.966 V, VOUT 1.2000 V). At 10 uA it cycled with a period of
+5.6 ms, VOUT from 1.1909 to 1.2081 V: region A creeps until the snap, the overshoot turns MP off and returns to
+region A. Cause: just above the threshold region A is unstable (the loop of entry 58), and region B cannot
+hold either, because M8's bound less M9's push, 35 (ISNS - 5 nA), stays below the current that RO2 draws from
+VR in region B (about 25 nA at 10 uA), which M8 must also sink. Any threshold leaves such a band. Not kept.
+
+## 60. Hysteresis on the threshold while N1 rests low
+
+A copy of the low catcher's diode added 4 nA to the 2 x threshold while N1 rested on the low clamp, so that
+region B, once reached, keeps the lower threshold. At tt the gate was still at 0, 5 and 10 uA in region A
+(VOUT 1.2015, 1.1927 and 1.1908 V) and at 30 uA in region B, but cycled at 20 uA (VOUT 1.1900 to 1.2112 V). With
+8 nA it was still at 10 uA, crept at 15 uA and cycled at 20 and 25 uA. Cause: the snap's overshoot still
+turns MP off, and while it is off the low-passed sense and every bound fall, so when N1 comes back through the
+follower's range M8 is again drain-limited and N1 returns to the low clamp. Region A's gain error also
+exceeded its budget, 9.2 mV at VOUT at 10 uA against 4 mV, since the second output's gain from FB is 3 gm1 RO2,
+about 16, not 50. Not kept. Entries 57 to 60 show that a follower let in through its drain limit snaps on
+whatever the threshold, so entry 61 lets it in through its gate.
+
+## 61. The hand-off set by VR, and what the bounds cost on the way
+
+RO2 was returned to a replica of the gate at 8 uA (xmrr at 48 um, MP's length and 4 um fingers, 50 nA), so
+that below that load the second output must push and steers N1 onto the high clamp, which holds M8 off
+through its gate, and above it N1 comes down and M8 enters as a follower. The drivers kept the bounds of
+entry 57 with the threshold at 2.5 nA of sensed current. At tt the gate was still from no load to 30 uA, with
+M8 at 0.02 nA at no load and a smooth hand-off (0.12 nA at 3 uA, 16 nA at 10 uA), but VOUT read 1.2112 V at no
+load, and a step from no load to 1 mA fell into a relaxation cycle, VOUT from 1.204 to 1.297 V. The versions
+that followed, each on the hand-off bench's devices with `signoff sim` and on the start-up bench, are listed
+below with what each showed.
+
+| Version | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| bounds from the 5 kHz low-pass SAG | still at 0, 100 uA, 1 mA | start-up at 1.4 V overshot to 1.339 V, since the bounds lagged the current limit's bursts and nothing held the gate; 1.2355 V at no load 100 ms later | still, 1.2137 V at no load |
+| instantaneous bounds with a permanent 0.5 uA floor under M8 | still at 0, 100 uA, 1 mA | not run | not run |
+| RO2 doubled to 8.6 MOhm, bounds from SAG | 1.2069 V at no load | the same start-up overshoot | 1.2081 V at no load |
+| floor only while SB is high or the sensed current exceeds the threshold | cycle after the 0 to 1 mA step, VOUT 1.208 to 1.310 V | start-up met, 265.8 us | |
+| permanent floor | still at 0, 3 and 30 uA and 1 mA | 17.6 mV peak to peak on VG at 3 uA | M8 at 24.9 nA with no load |
+| high clamp from a no-load replica VQ, threshold at twice the hand-off | still | 8.6 mV peak to peak on VG at 10 uA, M9's onset | M8 at 3.3 nA with no load |
+| threshold at four times the hand-off, wider clamp diode | 50 mV peak to peak on VG at 30 uA, M9's onset | still | M8 at 0.45 nA with no load |
+| M9 back on the sensed current itself | still at 0, 3, 10, 30, 100 uA and 1 mA | still at the same loads | still at the same loads |
+
+Causes. Without a floor under M8, a load step from region A reaches M8 at its drain limit, the positive loop
+of entry 57. With the bounds behind the low-pass, the start-up's current-limit bursts never open them. M9's
+own loop (the sensed current, M9's push, VG) has a gain near one whenever M9 carries most of M8's current, so
+behind the threshold's two diodes, which carry a few nanoamperes at the threshold, its poles fell below its
+crossover. The last row is the circuit kept: M8's floor is permanent and M9 copies the sensed current, so
+neither is bounded by the threshold as the plan's section 4 asks; both are idle in region A because N1 holds
+M8 off there.
+
