@@ -28,14 +28,14 @@ Iload  vout  0  pwl(0 0 {tload-10u} 0 {tload} {iq_load})
 xprobe probe xdut.ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
 
-* RO2 probe, one of its twenty segments on its own source. mm_ok=0 holds the copy
+* RO2 probe, one of its ten segments on its own source. mm_ok=0 holds the copy
 * at its nominal value, and RO2 taken from it omits the segments' mismatch. A
 * fixed bias serves because the segment's resistance moves by a few ppm with
 * its terminals anywhere from 0.3 to 1.3 V above the body.
 xrcopy rcopy 0 0 rhigh w=0.5u l=145u mm_ok=0
 Vrcopy rcopy 0 dc 0.1
 
-* power-up breakpoints, as in quiet.sp
+* power-up pulse, as in quiet.sp
 Vgrid  grid_n  0  pulse(0 1 0 200n 200n 0 400n 1250)
 Rgrid  grid_n  0  1meg
 
@@ -115,11 +115,11 @@ meas tran gds_sk   avg @n.xdut.xcore.xbuf.xmsk.nsg13_hv_nmos[gds]   from=$&t_wai
 meas tran v_copy   avg v(rcopy)    from=$&t_wait to=$&t_stop
 meas tran i_copy   avg i(vrcopy)   from=$&t_wait to=$&t_stop
 
-* Second output: RO2 as twenty copies of the segment, and the push and the
+* Second output: RO2 as ten copies of the segment, and the push and the
 * sink each as a cascode over its mirror, whose output conductance is
 * gds_c gds_m / (gm_c + gmb_c + gds_c + gds_m). That form also holds once a
 * cascode leaves saturation and its gds takes over.
-let ro2_mohm = 1e-6*20*v_copy/abs(i_copy)
+let ro2_mohm = 1e-6*10*v_copy/abs(i_copy)
 let g_push = abs(gds_pc*gds_pu)/(abs(gm_pc) + abs(gmb_pc) + abs(gds_pc) + abs(gds_pu))
 let g_sink = abs(gds_sc*gds_sk)/(abs(gm_sc) + abs(gmb_sc) + abs(gds_sc) + abs(gds_sk))
 let g2 = 1/(1e6*ro2_mohm) + g_push + g_sink

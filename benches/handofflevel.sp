@@ -50,7 +50,7 @@ Iload  vout  0  pwl(0 0 {t1} 0 {t1+10u} {i1} {t2} {i1} {t2+10u} {i2} {t3} {i2} {
 xprobe probe xdut.ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
 
-* RO2 probe, one of its twenty segments at its nominal value, as in handoff.sp
+* RO2 probe, one of its ten segments at its nominal value, as in handoff.sp
 xrcopy rcopy 0 0 rhigh w=0.5u l=145u mm_ok=0
 Vrcopy rcopy 0 dc 0.1
 
@@ -58,7 +58,7 @@ Vrcopy rcopy 0 dc 0.1
 * Step control
 * ============================================================================
 
-* power-up breakpoints, as in quiet.sp
+* power-up pulse, as in quiet.sp
 Vgrid  grid_n  0  pulse(0 1 0 200n 200n 0 400n 1250)
 Rgrid  grid_n  0  1meg
 
@@ -139,7 +139,7 @@ tran $&t_step $&t_stop 0 $&t_step
 
 meas tran v_copy avg v(rcopy)  from=0 to=$&t_stop
 meas tran i_copy avg i(vrcopy) from=0 to=$&t_stop
-let g_ro2 = abs(i_copy)/(20*v_copy)
+let g_ro2 = abs(i_copy)/(10*v_copy)
 
 let loads = vector(12)
 let ratios = vector(12)

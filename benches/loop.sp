@@ -39,9 +39,10 @@ Bload  vout 0    i=v(vout)*pow(10, v(loadexp))/1.2
 xprobe probe ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0   dc 0.6
 
-* Breakpoints every 200 ns through the first 500 us keep the power-up's steps
-* short; with 4 us steps some mismatch samples stopped with timestep too small
-* near 110 us. The node touches nothing else.
+* Meant as breakpoints every 200 ns through the first 500 us, since with 4 us
+* steps some mismatch samples stopped with timestep too small near 110 us. With
+* its zero width ngspice 45 places them only up to the first corner. The node
+* touches nothing else.
 Vgrid  grid_n  0  pulse(0 1 0 200n 200n 0 400n 1250)
 Rgrid  grid_n  0  1meg
 

@@ -40,9 +40,10 @@ Iload  vout  0  pwl(0 0 {tload-10u} 0 {tload} {iq_load})
 xprobe probe xdut.ibp 0 0 sg13_hv_nmos w=2u l=4u
 Vprobe probe 0 dc 0.6
 
-* Breakpoints every 200 ns through the first 500 us keep the step short while
-* the regulator powers up; with the longer steps that light loads allow, the
-* power-up stopped with timestep too small at 4.6 us or at 104 us. The node
+* Meant as breakpoints every 200 ns through the first 500 us, since with the
+* longer steps that light loads allow the power-up stopped with timestep too
+* small at 4.6 us or at 104 us. With its zero width ngspice 45 places them only
+* up to the first corner, so the step bound below does the work. The node
 * touches nothing else.
 Vgrid  grid_n  0  pulse(0 1 0 200n 200n 0 400n 1250)
 Rgrid  grid_n  0  1meg

@@ -928,15 +928,16 @@ the drawn core are listed in the following table.
 12. The hand-off as specified
 =============================
 
-The fourth review of the circuit found that the follower held the gate from no load (M14), and the fifth
+The fourth review of the circuit found that the follower holds the gate from no load (M14), and the fifth
 review of the plan put every driver of VG but the second output behind a bound of the sensed current less a
 threshold (R24, R25, R28). Entries 57 to 60 of doc/failures.md built that bound and showed that a follower
-let in through its drain limit snaps on at any threshold and ends in a relaxation cycle (R29). The circuit
-kept (entry 61) lets M8 in through its gate instead. RO2 returns to VR, a replica of the gate at 8 uA, so
-below that load the second output must push, N1 rests on the high clamp and M8 is off; above it N1 comes
-down and M8 takes the gate as a follower on its 0.5 uA floor. MG and the high catcher's push stay behind
-the threshold bound, now at four times the hand-off's sensed current. The findings and their state are
-listed in the following table.
+let in through its drain limit snaps on at any threshold and ends in a relaxation cycle (R29). The candidate
+of entries 61 and 62 lets M8 in through its gate instead: RO2 returns to a replica of the gate at 8 uA, so
+below that load the second output must push and N1 rests on the high clamp. It holds the hand-off rows and
+every quiet point at three corners, but on mismatch samples the second output's copies spread the no-load
+output beyond accuracy_high, and the dc bench stopped in 2 of 90 runs (R31), so the landed circuit is still
+the one in which M8 holds the gate from no load. The findings and their state are listed in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -948,25 +949,24 @@ listed in the following table.
      - Fix
      - Covered by
    * - M14
-     - no load at every corner: M8 carried 38 to 72 nA, the second output's surplus push, with a gm about
-       five times the second output's conductance
+     - no load at every corner: M8 carries 38 to 72 nA, the second output's surplus push, with a gm five to
+       six times the second output's conductance
      - the specification's technique absent
-     - the tail's static source in 1 um fingers like its replica, which removed the 46 nA surplus; RO2 to a
-       replica of the gate at 8 uA; the high clamp from a replica of the no-load gate (VQ)
-     - rows handoff_off, handoff_mg and handoff_load at every corner
+     - open; the candidate (entry 61) keeps M8 below 0.6 nA at no load at three corners
+     - rows handoff_off and handoff_load, pending
    * - R24
      - mismatch samples from 10 uA to 1 mA: a hand-off set by the offset between the outputs moves about 4.5
        times per millivolt at FB
      - margin of region A
-     - the hand-off is set by VR's current density; an error of the second output's balance moves it by
-       e per 8 nA (nUT over RO2), not per fraction of a millivolt
-     - make handoff-samples (30 samples at tt and slow_cold, doc/handoff_samples.md), offset_handoff
+     - the candidate sets the hand-off by VR's current density; on its 30 samples at tt, 6 still had M8 on
+       at no load
+     - make handoff-samples (doc/handoff_samples.md), offset_handoff, pending
    * - R25
      - tt, 4 to 15 uA: a rest on the high clamp copies the OTA's excess onto VG
      - region A's crossover
-     - N1 now rests on the high clamp through region A, so the high catcher's push is bounded by the sensed
-       current less four times the hand-off's
-     - row light_load_margin (loop bench from 1 to 10 uA, every corner), no_cycle at 1, 3 and 10 uA
+     - in the candidate the high catcher's push is bounded by the sensed current less four times the
+       hand-off's
+     - row light_load_margin (loop bench from 1 to 10 uA, every corner)
    * - R28
      - slow_cold, 1.4 V, 1 mA is region C, where a row on gm8 alone would fail
      - row definition
@@ -976,15 +976,21 @@ listed in the following table.
      - loads just above any threshold: M8 at its drain limit is a sink that grows with the load (loop gain
        35 gmp / (2000 g2), about 20 at 10 uA), and region B cannot hold until M8's bound less M9's push exceeds
        RO2's current; the snap overshoots, turns MP off and closes every bound again
-     - blocks the hand-off by a bound
-     - M8 enters through its gate (entry 61); its 0.5 uA floor stays, and M9 copies the sensed current
-       itself, because behind the threshold its own loop cycled; neither is bounded as the plan's section 4
-       asks, and both are idle in region A, where N1 holds M8 off
-     - no_cycle at 0, 1, 3, 10, 30 and 100 uA; the hand-off bench's M8 and MG currents
+     - blocks a hand-off by a bound
+     - M8 entered through its gate (entry 61), with its 0.5 uA floor kept and M9 on the sensed current itself,
+       both against the plan's section 4, because without them a load step and the threshold's load cycled
+     - no_cycle at 0, 1, 3, 10, 30 and 100 uA
    * - R30
      - tt, 10 uA in region A: the second output's gain from FB is 3 gm1 RO2, about 16 with 4.3 MOhm, so the
-       error across region A was 9 to 11 mV at VOUT against 4 mV
+       error across region A is 9 to 11 mV at VOUT against the budget's 4 mV
      - function_typical and the accuracy rows
-     - RO2 doubled to 8.6 MOhm; the error now falls at no load, 5.8 mV at VOUT at tt (hand-off bench,
-       1.2058 V), still above region A's 4 mV; function_typical reads 9.0 mV
-     - function_typical, accuracy_high
+     - in the candidate RO2 is 8.6 MOhm; the no-load error is 5.8 mV at tt, still above 4 mV
+     - function_typical (9.0 mV on the candidate), accuracy_high
+   * - R31
+     - mismatch samples at no load in region A: the output follows the second output's balance, whose push
+       copies the folding sink's excess six times and whose sink copies a one-unit replica twelve times, so a
+       2 to 3 % copy error moves FB by about 5 mV; sigma 9.6 mV at tt, mean plus 3 sigma 1.2372 V
+     - blocks accuracy_high
+     - open; the plan's areas for the second output's mirrors (500 and 160 um2) and the dc bench's stiff
+       ramps across the hand-off (timestep too small in 2 of 90 runs)
+     - accuracy_high and the dc bench on 30 samples at every corner

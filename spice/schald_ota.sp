@@ -48,7 +48,7 @@ xmsb   PA   SB   CAP  VSS  sg13_hv_nmos w=2u   l=1u  ; start-up boost, takes the
 xmpa   PA   PA   VIN  VIN  sg13_hv_pmos w=40u  l=2u  ; wide, weak inversion up to the cap
 
 * tail
-xmt    TAIL IBN  VIN  VIN  sg13_hv_pmos w=4u   l=4u ng=4  ; 100 nA static; 1 um fingers like xmtr, whose narrow width read 9 % high against a 4 um tail
+xmt    TAIL IBN  VIN  VIN  sg13_hv_pmos w=4u   l=4u  ; 100 nA static
 xmta   TAIL PA   VIN  VIN  sg13_hv_pmos w=40u  l=2u  ; adaptive part, VSD down to 0.12 V at slow_cold
 
 * replica at one quarter for the folding sinks
@@ -66,17 +66,17 @@ xm2    N2   INP  TAIL TAIL sg13_hv_pmos w=200u l=1u ng=10  ; matched to xm1
 xm2s   N2   SS   TAIL TAIL sg13_hv_pmos w=400u l=1u ng=20  ; soft start: the lower of SS and VREF sets FB; twice xm1, so the pass stays off at equal gates when the ramp starts
 
 * folding sinks, each carries the whole tail
-xmf1   F1   NF   VSS  VSS  sg13_hv_nmos w=32u  l=4u ng=4  ; 4 x replica; 128 um2, since the pair sets most of the output spread, and 512 um2 cycled at 100 uA and 1 mA
-xmf2   N2   NF   VSS  VSS  sg13_hv_nmos w=32u  l=4u ng=4  ; 4 x replica, matched to xmf1
+xmf1   F1   NF   VSS  VSS  sg13_hv_nmos w=32u  l=4u  ; 4 x replica; 128 um2, since the pair sets most of the output spread, and 512 um2 cycled at 100 uA and 1 mA
+xmf2   N2   NF   VSS  VSS  sg13_hv_nmos w=32u  l=4u  ; 4 x replica, matched to xmf1
 
 * NMOS cascodes
 xmc1   PL   NCAS F1   VSS  sg13_hv_nmos w=20u  l=1u  ; wide, low VGS keeps the sinks saturated
 xmc2   N1   NCAS N2   VSS  sg13_hv_nmos w=20u  l=1u  ; N2 is the low-impedance node for Cc
 
 * PMOS load, low-voltage cascode mirror
-xmp3   P3   PL   VIN  VIN  sg13_hv_pmos w=16u  l=4u ng=2  ; load mirror, also copied by the second output; 64 um2, the next share of the spread
+xmp3   P3   PL   VIN  VIN  sg13_hv_pmos w=16u  l=4u  ; load mirror, also copied by the second output; 64 um2, the next share of the spread
 xmp3c  PL   PCAS P3   VIN  sg13_hv_pmos w=10u  l=1u  ; cascode
-xmp4   P4   PL   VIN  VIN  sg13_hv_pmos w=16u  l=4u ng=2  ; matched to xmp3
+xmp4   P4   PL   VIN  VIN  sg13_hv_pmos w=16u  l=4u  ; matched to xmp3
 xmp4c  N1   PCAS P4   VIN  sg13_hv_pmos w=10u  l=1u  ; cascode
 
 * N2 clamp. A fast rise of VOUT pumps Cc's charge into N2; above about 0.6 V

@@ -1,20 +1,17 @@
 # Schald
 
 Schald is a 1.2 V, 20 mA low-dropout regulator macro for the always-on domain of IHP SG13G2 chips. It runs
-from a 1.4 to 2.0 V rail, draws about 1.5 uA with no load and drives an off-chip 1 uF capacitor of 10 to
-100 mOhm ESR. A folded-cascode OTA with two outputs drives a PMOS pass array of 8 mm. At light load the
-OTA's second output, a push and a sink on the gate with RO2 returned to VR, holds the gate alone, and the
-PMOS source follower M8 is off. VR is a replica of the gate at 8 uA, so below that load the second output
-must push, which steers the OTA's main output N1 onto its high clamp and holds M8 off through its gate.
-Above it N1 comes down and M8, on a 0.5 uA floor and a drain limit of 40 times the sensed current, takes the
-gate as a follower, with a bias push of 5 times the sensed current. The hand-off is thus set by a current
-density, near 8 uA at tt. Where the gate must go below the follower's floor (1.4 V supply, 20 mA, slow
-corner), a low catcher on the main output drives an NMOS sink on the gate with a gain of 80, and a high
-catcher, bounded by the sensed current less four times the hand-off's, pushes the gate up after a falling
-load. A soft start ramps the OTA's reference side after power-up, so the output follows a ramp instead of
-slewing. The sensed current reaches the OTA's tail mostly through a 5 kHz low-pass, so that the tail adds
-bandwidth in steady state without closing a fast loop through the follower. Every device is sg13_hv, and
-the whole regulator is simulated on transistors with the kit's models.
+from a 1.4 to 2.0 V rail, draws about 1.6 uA with no load and drives an off-chip 1 uF capacitor of 10 to
+100 mOhm ESR. A folded-cascode OTA with two outputs drives a PMOS pass array of 8 mm. A PMOS source follower
+M8, biased from a 1/2000 copy of the load current, holds the pass gate from the OTA's main output down to no
+load. The OTA's second output, a push and a sink on the gate with RO2 returned to a replica of the no-load
+gate, rests balanced whatever the pass device's VSG, and its small surplus goes to M8. Where the gate must go
+below the follower's floor (1.4 V supply, 20 mA, slow corner), a low catcher on the main output drives an
+NMOS sink on the gate with a gain of 80, and a high catcher pushes the gate up after a falling load. A soft
+start ramps the OTA's reference side after power-up, so the output follows a ramp instead of slewing. The
+sensed current reaches the OTA's tail mostly through a 5 kHz low-pass, so that the tail adds bandwidth in
+steady state without closing a fast loop through the follower. Every device is sg13_hv, and the whole
+regulator is simulated on transistors with the kit's models.
 
 ## 1. Block diagram
 
@@ -45,7 +42,7 @@ The cells are listed in the table below.
 | schald_core | spice/schald_core.sp | schald_ota, schald_buffer, schald_limit, schald_softstart and Cc |
 | schald_ota | spice/schald_ota.sp | PMOS pair with a third input on SS, folded cascode, tail of 100 nA plus 1.4 times the sensed current up to 1.4 uA (1.2 times through a 5 kHz rhigh and cap_cmim low-pass, 0.2 times direct), N2 diode clamp and an active clamp that compares N2 with a replica |
 | schald_softstart | spice/schald_softstart.sp | SS ramp from RDY (VOUT at 13 V/ms up to 0.9 V, then 5 V/ms), reset while RDY is low, tail boost flag SB below VOUT 0.9 V |
-| schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 8.6 MOhm to VR, a PMOS diode of the pass device's length at its current density at 8 uA; follower M8 with its drain limit of 40 times the sensed current less a threshold, over a 0.5 uA floor, and a bias push of 5 times the sensed current; low catcher into the sink MG; high catcher, clamped from a replica of the no-load gate, with its push capped at 40 times the sensed current less a threshold at four times the hand-off's; start-up hold; release sink |
+| schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 4.3 MOhm to VR, a PMOS diode of the pass device's length at its no-load current density; follower M8 with its drain limit of 40 times the sensed current over a 0.5 uA floor; low catcher into the sink MG; high catcher, clamped from VR, with its push capped at 40 times the sensed current; start-up hold; release sink |
 | schald_limit | spice/schald_limit.sp | Current limit of 2000 VREF / R, one comparator on each sense path, each with its own pull-up on VG |
 | schald_pass | spice/schald_pass.sp | One 8 mm instance, two 1/2000 sense copies and the common-gate stage |
 | schald_divider | spice/schald_divider.sp | 3 MOhm rhigh, 2 um wide, 20 equal units |
@@ -143,6 +140,25 @@ no load up at every corner, and the hand-off is set by current. The table gives 
 At slow_cold and 1.4 V the low catcher's sink MG joins at 100 uA and carries more than M8 at 1 mA, which is
 region C. MG's current is below 0.2 nA wherever the table gives 0.
 
+The hand-off bench also gives gm8 over g2, the second output's conductance on VG (RO2 and the output
+conductance of its cascoded push and sink), and benches/handofflevel.sp steps the load from 1 to 100 uA and
+prints the load at which gm8 equals g2. The specification's technique asks for M8 off at light load, and this
+circuit does not have it: at no load gm8 is 5.70, 6.83 and 3.86 times g2 at tt, slow_cold and fast_hot
+against the row handoff_off's 0.2, and at 1 uA already 7.1, 8.6 and 5.8 times, so the row handoff_load has
+no figure (signoff sim on the circuit of commit 604d72a, schematic). Both rows stand in signoff/pending. At 1
+mA the device that holds the gate has 180, 74 and 132 times g2 (row handoff_hold, met), and MG carries under
+0.1 nA at no load (row handoff_mg, met).
+
+Six versions that hand the gate to the second output were simulated (doc/failures.md, entries 57 to 62). A
+follower let in through its drain limit snaps on at any threshold of the sensed current and cycles. The
+candidate of entry 61 lets it in through its gate: RO2 returns to a replica of the gate at 8 uA, so that
+below the hand-off the second output pushes and N1 rests on the high clamp. It met the hand-off rows at three
+corners (gm8 over g2 at no load 0.00075 to 0.044, hand-off at 2.3 to 3.8 uA) and held every quiet point still,
+but on 30 mismatch samples its no-load output spread with a sigma of 9.6 mV at tt, which missed
+accuracy_high (1.2372 V against 1.236 V), and the dc bench stopped in 2 of its 90 runs, so it was not landed.
+`make handoff-samples` runs the hand-off bench at no load and 1 mA on the 30 samples of the accuracy rows at
+tt and slow_cold; doc/handoff_samples.md gives both circuits' results.
+
 ### 2.2 Inner loops
 
 Each inner loop of the gate drive, every copy of the sensed current and every catcher, is measured at its
@@ -207,7 +223,8 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 The core's layout needs gdstk and KLayout's Python module ($PYTHON_EXE, default /opt/eda/bin/python3); `make
 layout`, `make extracted` and `make pictures` build the GDS, the extracted netlist and the two pictures.
 Other targets: `make tables` remakes the gm/ID tables in tables/, `make handoff` runs the hand-off bench at
-three corners, `make innerloops` measures the inner loops at one corner (LOADS=10u,1m and LOOPS=adaptive_tail
+three corners, `make handoff-samples` repeats it at no load and 1 mA on 30 mismatch samples at tt and
+slow_cold, `make innerloops` measures the inner loops at one corner (LOADS=10u,1m and LOOPS=adaptive_tail
 select a part), `make mismatch` splits the output's mismatch spread by matched group (doc/mismatch.md), and
 `make crossings`, `make regionbc` and `make quiet-samples` run the long cases outside CI, whose results stand
 in doc/crossings.md and doc/design_review.rst. The psrrterms bench, which no row uses, gives the two terms of
@@ -223,9 +240,10 @@ the regulator. RDY, the start-up hold and every other inner net run as built.
 
 Every figure that needs no small-signal analysis comes from a transient that starts with a power-up from a
 10 us VIN ramp. The iq, dc, psrr, psrrterms and function benches include benches/pacer.inc, whose 180 kHz
-sine on a node of its own runs through the first 500 us, and in the quiet, hand-off and loop benches a pulse
-source places breakpoints every 200 ns there; both hold the step near 200 ns where longer steps stop with
-timestep too small. Each bench prints the regulator's state and
+sine on a node of its own runs through the first 500 us and holds the step near 200 ns, where longer steps
+stop with timestep too small. The quiet, hand-off and loop benches bound the step instead, and carry a pulse
+source that was meant to place breakpoints every 200 ns there; in ngspice 45 a pulse of zero width sets them
+only up to its first corner (pending row power_up_pacing). Each bench prints the regulator's state and
 withholds its figures when the regulator is off: bias below 10 nA, RDY below VIN/2, or VOUT more than 5% from
 1.2 V.
 
@@ -235,6 +253,8 @@ withholds its figures when the regulator is off: bias below 10 nA, RDY below VIN
 | dc | one power-up at 1.4 V, then VIN 1.4, 1.6 and 2.0 V at 0, 10 uA, 1 mA and 20 mA, reached by 1 ms ramps | each point's VOUT once C dVOUT/dt, from the halves of a 1 ms window, is below 25 nA in two windows in a row; 200 windows at most |
 | psrr | power-up at 10 mA, then 10 mV at 1 MHz for 8 us and 10 mV at 1 kHz for 3 ms on VIN | VOUT and VIN projected on the sine and cosine over whole periods after the first, with a straight-line drift removed (benches/project.ctl, shared with psrrterms) |
 | function, step, startup, limit, short, startload, quiet | power-up, then their loads | as the configuration lists |
+| handoff | power-up, then one constant load, settled as in quiet | the drivers' currents, gm8 over g2 and the holder's ratio, averaged over the last time constant |
+| handofflevel | power-up, then a load staircase from 1 to 100 uA, each step held three time constants | the load at which gm8 equals g2, interpolated in log load |
 
 Operating points stay for the loop bench alone. Its guesses name only nets that the drawn core will keep: the
 top-level nets, nets inside the schematic blocks (bias, pass, divider) and the nets of schald_core itself,
@@ -259,8 +279,11 @@ cycle when its steps are long.
 The project's own rows stand beside the specification's in signoff/schald.toml: the current limit with the
 output forced from 0 to 1.16 V (30 mismatch samples at tt), a 10 mOhm short at 1 mA and its
 recovery, start-up into 60 Ohm with EN rising at steady VIN, the loop from 10 uA to 1 mA at tt with 10
-mismatch samples, the 1, 3 and 10 mA to 20 mA steps across the region B to C change, and the quiet bench
-at 0, 3 uA, 10 uA, 100 uA, 1 mA, 10 mA and 20 mA at every corner.
+mismatch samples, the 1, 3 and 10 mA to 20 mA steps across the region B to C change, the quiet bench at 0,
+1, 3, 10, 30 and 100 uA and 1, 10 and 20 mA at every corner, the hand-off rows at every corner (gm8 over g2
+at no load at most 0.2, MG under 2 nA at no load, the holder at 1 mA at least five times g2, the hand-off
+load at most 30 uA) and the loop from 1 to 10 uA at every corner, which the loop deck runs after a 30 ms
+power-up with 3 ms a point, since its operating points start from the transient's state.
 
 Two faults are planted by patches that signoff applies to a copy of the project. The table below lists them
 with the check that must fail.

@@ -717,7 +717,52 @@ Causes. Without a floor under M8, a load step from region A reaches M8 at its dr
 of entry 57. With the bounds behind the low-pass, the start-up's current-limit bursts never open them. M9's
 own loop (the sensed current, M9's push, VG) has a gain near one whenever M9 carries most of M8's current, so
 behind the threshold's two diodes, which carry a few nanoamperes at the threshold, its poles fell below its
-crossover. The last row is the circuit kept: M8's floor is permanent and M9 copies the sensed current, so
-neither is bounded by the threshold as the plan's section 4 asks; both are idle in region A because N1 holds
-M8 off there.
+crossover. The last row is the candidate of entry 62: M8's floor is permanent and M9 copies the sensed
+current, so neither is bounded by the threshold as the plan's section 4 asks; both are idle in region A
+because N1 holds M8 off there. MG's own bound was dropped as well, because behind it the start-up into 60 Ohm
+at slow_cold took 322.8 us (293.4 us without it, 281.4 us before the change).
+
+## 62. The hand-off candidate on mismatch samples and the dc bench
+
+The candidate of entry 61 met, on the schematic at three corners (`signoff sim` of each bench): the hand-off
+rows (gm8 over the second output's conductance at no load 0.00075, 1.4e-5 and 0.044 at tt, slow_cold and
+fast_hot, MG below 0.1 nA, the holder at 1 mA 126 to 319 times the second output's conductance, the hand-off
+at 2.3 to 3.8 uA), light_load_margin (47.1 deg at tt, 50.5 at slow_cold with a 3 ms dwell, 64.7 at
+fast_hot), no_cycle at 0, 1, 3, 10 and 30 uA, 0.1, 1, 10 and 20 mA, the quiet bench on 10 samples at no load
+and 10 uA at tt and slow_cold (40 of 40 still, at most 0.0013 mV), iq 1.526 uA, function_typical 9.0 mV, the
+step rows (undershoot 26.5 mV, settling 12.45 us), startup_time 266 us and phase_margin 60.3 deg (the iq, function and step runs still had MG's bound of entry
+61). Two rows met before were lost on mismatch samples, so the candidate was not landed.
+
+- accuracy_high: the dc bench's 30 samples at tt gave a highest output of 1.2086 V on average with a sigma of
+  9.6 mV, mean plus 3 sigma 1.2372 V against 1.236 V (1.2338 and 1.2341 V at slow_cold and fast_hot). Below
+  the hand-off the output's error is the second output's, whose push copies the folding sink's excess over
+  I1 six times and whose sink copies the single-unit replica diode twelve times, so a 2 to 3 % error of
+  either copy, about 20 nA, moves FB by 5 mV through its 3 gm1. On the 30 samples of the hand-off bench at
+  tt the no-load output spread from 1.193 to 1.231 V, and in 6 samples the second output needed no push, so
+  M8 held the gate (gm8 over g2 up to 10.2).
+- The dc bench stopped with timestep too small in 2 of its 90 runs (slow_cold sample 16 on the ramp from 1 mA
+  to 10 uA at 1.6 V, fast_hot sample 26 on the ramp from 10 uA to 1 mA at 2.0 V), so both accuracy rows had
+  no figure. With the folding reference at four units and the replica at the full tail, which cut the spread
+  to about 5.7 mV at fast_hot, 6 of 90 runs stopped.
+
+Not fixed. What remains is to give the second output's copies the plan's areas (500 um2 for the NMOS side,
+160 um2 for the PMOS side, as its budget assumes) and to find the ramps' stiffness. The candidate's devices,
+against the landed schematic, are listed below.
+
+    xmt    TAIL IBN  VIN  VIN  sg13_hv_pmos w=4u   l=4u ng=4
+    xmf1   F1   NF   VSS  VSS  sg13_hv_nmos w=32u  l=4u ng=4        (and xmf2)
+    xmp3   P3   PL   VIN  VIN  sg13_hv_pmos w=16u  l=4u ng=2        (and xmp4)
+    xmpu   PU   PL   VIN  VIN  sg13_hv_pmos w=96u  l=4u ng=12
+    xmsk   SK   NF   VSS  VSS  sg13_hv_nmos w=96u  l=4u ng=12
+    xmrr   VR   VR   VIN  VIN  sg13_hv_pmos w=24u  l=0.45u ng=6     (25 nA from xmrs)
+    xr2k .. xr2t                                                   (RO2 at twenty segments, 8.6 MOhm)
+    xmhs   HX   ISNS VSS  VSS  sg13_hv_nmos w=20u  l=2u
+    xmht   HX   IBN  VIN  VIN  sg13_hv_pmos w=2u   l=6u
+    xmhd   HX   HX   VIN  VIN  sg13_hv_pmos w=8u   l=1u
+    xmho   HN   HX   VIN  VIN  sg13_hv_pmos w=8u   l=1u
+    xmhn   HN   HN   VSS  VSS  sg13_hv_nmos w=20u  l=2u
+    xm18   D8   HN   VSS  VSS  sg13_hv_nmos w=400u l=2u
+    xmhl   HL   HN   VSS  VSS  sg13_hv_nmos w=20u  l=2u
+    xmhrd  HREF HREF VQ   VQ   sg13_hv_pmos w=4u   l=8u
+    xmrq   VQ   VQ   VIN  VIN  sg13_hv_pmos w=924u l=0.45u ng=231
 
