@@ -50,12 +50,12 @@ The cells are listed in the table below.
 ## 2. Results
 
 The table below is copied from the table of the CI sign-off run (`.ci/run` on a clean clone of commit
-da03162 with an empty HOME, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every
+92c12eb with an empty HOME, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every
 figure comes from the schematic: the core is simulated from spice/schald_core.sp with single-finger devices,
 not from its extracted layout (section 3), and the pass array carries its estimated wire loads. Worst is the
 worst value over the corners, ESR values, supplies, loads and samples of the row, and a row that is not
-measured gives no figure. The whole of `.ci/run` took 1283 s (21 min 23 s): 229 s for signoff/core.toml and
-1039 s for signoff/schald.toml, and both runs ended SIGNOFF OPEN with exit 0. The rows of the current limit
+measured gives no figure. The whole of `.ci/run` took 1227 s (20 min 27 s): 216 s for signoff/core.toml and
+998 s for signoff/schald.toml, and both runs ended SIGNOFF OPEN with exit 0. The rows of the current limit
 ran their 30 samples at tt only. Every row that is not met stands in signoff/pending with its best figure and
 reason.
 
@@ -84,6 +84,11 @@ reason.
 | Settled current into a 10 mOhm short | at most 100 | 74.471 | mA | fast_hot | 38.352 | 74.471 | met on the schematic |
 | Time from the end of a 100 us short until the output stays within 1 percent | at most 300 | 65.6 | us | slow_cold | 32.2 | 65.6 | met on the schematic |
 | Gate ripple peak to peak at constant load after power-up | at most 5 | 4.7131e-05 | mV | tt iq_load=0 | 8.776e-07 | 4.7131e-05 | met on the schematic |
+| Follower's gm over the second output's conductance on VG, no load | at most 0.2 | 6.8267 | ratio | slow_cold iq_load=0 | 3.8635 | 6.8267 | missed on the schematic |
+| Current of the low catcher's sink MG, no load | at most 2 | 0.096904 | nA | fast_hot iq_load=0 | 0.0021338 | 0.096904 | met on the schematic |
+| Larger of gm8 and MG's gm over the second output's conductance, 1 mA | at least 5 | 73.597 | ratio | slow_cold iq_load=0.001 | 73.597 | 179.77 | met on the schematic |
+| Load at which gm8 equals the second output's conductance on VG | at most 30 |  | uA |  |  |  | not measured |
+| Phase margin, worst load from 1 uA to 10 uA | at least 40 | 49.417 | deg | tt esr=0.01 loop_from=1e-06 loop_to=1e-05 tdwell=0.003 tpower=0.03 | 49.417 | 70.937 | met on the schematic |
 | EN rising at steady VIN into 60 Ohm, time until VOUT stays within 1.188 to 1.212 V | at most 300 | 281.4 | us | slow_cold | 95.8 | 281.4 | met on the schematic |
 | Phase margin from 10 uA to 1 mA in every mismatch sample, offset between the OTA's two outputs | at least 40 | 0 | deg | tt loop_to=0.001 sample 1 | 0 | 64.021 | missed on the schematic |
 | Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.6 and 1.8 V, regions B and C | at most 80 | 26.526 | mV | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 5.8561 | 26.526 | met on the schematic |
@@ -91,30 +96,33 @@ reason.
 | Settling within 1 percent after the rising step, VIN 1.6 and 1.8 V | at most 30 | 4.9 | us | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 0 | 4.9 | met on the schematic |
 | Settling within 1 percent after the rising step, VIN 1.4 V | at most 30 | 5.65 | us | tt esr=0.1 iload_low=0.001 vdd=1.4 | 0 | 5.65 | met on the schematic |
 
-The accuracy rows are measured at every corner, each over 30 mismatch samples of the dc bench, and met: the
-lowest output, mean less 3 sigma, is 1.1855 V at slow_cold and the highest, mean plus 3 sigma, 1.2136 V at
-fast_hot. The gate holds still at every load and corner of the quiet bench, within 4.7e-5 mV. Against the
-previous CI run (commit df52ed9) the schematic lost N1's 50 fF wire estimate, now left to the extraction, and
-Cc, the tail filter capacitor and the soft-start capacitor became equal plates of the same area. The rising
-step's settling at slow_cold with ESR 10 mOhm moved from 26.65 to 10.7 us, and the other figures by at most
-4 percent, apart from the quiet bench's gate ripple, which stays below 5e-5 mV.
+The circuit is the one of commit 604d72a, and every row that the CI run of da03162 measured gives the same
+figure here. The accuracy rows are measured at every corner, each over 30 mismatch samples of the dc bench,
+and met: the lowest output, mean less 3 sigma, is 1.1855 V at slow_cold and the highest, mean plus 3 sigma,
+1.2136 V at fast_hot. The gate holds still at every load and corner of the quiet bench, now including 1 uA
+and 30 uA, within 4.7e-5 mV. The new rows on the hand-off are met for MG at no load (under 0.1 nA) and for
+the holder at 1 mA (at least 74 times the second output's conductance), and the loop from 1 to 10 uA has at
+least 49.4 degrees.
 
 Still missed: psrr_1k at slow_cold and 1.6 V (29.9 dB), where 10 mA lies in region C. There the gate follows
 VIN only 0.96 to 0.97 with the loop open, so the rejection rests on about 24 dB of loop gain at 1 kHz, and five
 recorded attempts reached at most 37.4 dB (doc/design_review.rst, section 10; doc/failures.md, entries 40 to
-44). offset_handoff gives a figure in every sample, but 7 of 10 read 0 degrees from a loop sign that turns
-below 0.1 Hz while their crossover matches the good samples. model_pm waits for the loop model. The low
-catcher's own loop at slow_cold and 20 mA crosses with 39.2 degrees, short of the plan's 45 (pending row
-catcher_margin), and the loop through Cc and the low catcher has 12 degrees once the devices carry the drawn
-finger counts (doc/failures.md, entry 56). In this run signoff noted that some operating points of the loop
-and startload benches converged only by ngspice's transient fallback, and that psrrterms, handoff and loopbc,
-which no row uses, were not run.
+44). The specification's hand-off is not built in this circuit: M8 holds the gate from no load, with gm8 at
+3.9 to 6.8 times the second output's conductance there, so handoff_off is missed and handoff_load has no
+figure (section 2.1). offset_handoff gives a figure in every sample, but 7 of 10 read 0 degrees from a loop
+sign that turns at low frequency while their crossover matches the good samples. model_pm waits for the loop
+model. The low catcher's own loop at slow_cold and 20 mA crosses with 39.2 degrees, short of the plan's 45
+(pending row catcher_margin), and the loop through Cc and the low catcher has 12 degrees once the devices
+carry the drawn finger counts (doc/failures.md, entry 56). In this run signoff noted that some operating
+points of the loop and startload benches converged only by ngspice's transient fallback, and that psrrterms
+and loopbc, which no row uses, were not run.
 
 The core's own configuration, signoff/core.toml, ran on the drawn core in the same CI run: the kit's DRC found
 no violation, LVS matched 158 devices and 12 ports, pex passed on the merged extraction with 8791 fF of wiring
-(area 2.71e5 um2), and the planted layout fault was caught (build/signoff/core/report.json). Its one row, the OTA's systematic offset, has no figure because the slow_cold run stopped its
-20 mA point as cycling (FB less VREF 5.83 mV on average, VOUT 1.2117 V); the tt and fast_hot runs gave -0.4318
-and 1.8889 mV against a limit of 3.5 mV (build/signoff/core/spec/core/*/run.log of the same CI run).
+(area 2.71e5 um2), and the planted layout fault was caught (build/signoff/core/report.json). Its one row, the
+OTA's systematic offset, has no figure because the slow_cold run stopped its 20 mA point as cycling; the tt
+and fast_hot runs gave -0.4318 and 1.8889 mV against a limit of 3.5 mV (build/signoff/core/spec/core/*/run.log
+of the same CI run).
 
 ### 2.1 Hand-off
 
@@ -145,7 +153,7 @@ conductance of its cascoded push and sink), and benches/handofflevel.sp steps th
 prints the load at which gm8 equals g2. The specification's technique asks for M8 off at light load, and this
 circuit does not have it: at no load gm8 is 5.70, 6.83 and 3.86 times g2 at tt, slow_cold and fast_hot
 against the row handoff_off's 0.2, and at 1 uA already 7.1, 8.6 and 5.8 times, so the row handoff_load has
-no figure (signoff sim on the circuit of commit 604d72a, schematic). Both rows stand in signoff/pending. At 1
+no figure (signoff sim on the circuit of commit 604d72a, schematic, and the same in the CI run of 92c12eb). Both rows stand in signoff/pending. At 1
 mA the device that holds the gate has 180, 74 and 132 times g2 (row handoff_hold, met), and MG carries under
 0.1 nA at no load (row handoff_mg, met).
 
