@@ -177,39 +177,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12
   let index = index + 1
 end
 
-* ============================================================================
-* Crossing of gm8/g2 through 1, straight in log ratio against log load
-* ============================================================================
-
-let found = 0
-let index = 1
-while index lt 12
-  if (found eq 0) and (ratios[index - 1] lt 1) and (ratios[index] ge 1)
-    let x_low = ln(loads[index - 1])
-    let x_high = ln(loads[index])
-    let y_low = ln(ratios[index - 1])
-    let y_high = ln(ratios[index])
-    let handoff = 1e6*exp(x_low - y_low*(x_high - x_low)/(y_high - y_low))
-    let found = 1
-  end
-  let index = index + 1
-end
-
-let first_ua = 1e6*loads[0]
-let last_ua = 1e6*loads[11]
-if off
-  echo "regulator off in a step, handoff_ua not measured"
-else
-  if ratios[0] ge 1
-    echo "hand-off below $&first_ua uA, gm8/g2 above 1 at the first step, handoff_ua not measured"
-  else
-    if found
-      echo "handoff_ua = $&handoff"
-    else
-      echo "no hand-off up to $&last_ua uA, gm8/g2 below 1 at every step, handoff_ua not measured"
-    end
-  end
-end
+source $ROOT/benches/crossing.ctl
 .endc
 
 .end
