@@ -724,7 +724,7 @@ at slow_cold took 322.8 us (293.4 us without it, 281.4 us before the change).
 
 ## 62. The hand-off candidate on mismatch samples and the dc bench
 
-The candidate of entry 61 met, on the schematic at three corners (`signoff sim` of each bench): the hand-off
+The candidate of entry 61, the schematic of commit 795e38a, met at three corners (`signoff sim` of each bench): the hand-off
 rows (gm8 over the second output's conductance at no load 0.00075, 1.4e-5 and 0.044 at tt, slow_cold and
 fast_hot, MG below 0.1 nA, the holder at 1 mA 126 to 319 times the second output's conductance, the hand-off
 at 2.3 to 3.8 uA), light_load_margin (47.1 deg at tt, 50.5 at slow_cold with a 3 ms dwell, 64.7 at

@@ -4,7 +4,7 @@
 
 `make handoff-samples` runs benches/handoff.sp at no load and at 1 mA on the 30 fixed-seed mismatch samples
 of the accuracy rows, at tt and slow_cold. On the landed circuit (the schematic of commit 604d72a, run with
-the benches of this commit, 120 runs, all through) the follower holds the gate at no load in every sample, as
+the benches of commit 92c12eb, 120 runs, all through) the follower holds the gate at no load in every sample, as
 it does without mismatch. The ranges over the 30 samples are listed in the following table.
 
 | Corner | Load | VOUT | M8 | MG | gm8 / g2 | Holder's gm / g2 |
@@ -20,8 +20,8 @@ slow_cold, where 1 mA lies in region C.
 
 ## 2. Candidate of the failure notes
 
-The same target on the hand-off candidate of doc/failures.md, entry 61 (RO2 returned to a replica of the gate
-at 8 uA, 120 runs, all through) gave the ranges below. In 24 of the 30 samples at each corner gm8 / g2 stays
+The same target on the hand-off candidate of doc/failures.md, entry 61 (the schematic of commit 795e38a, RO2
+returned to a replica of the gate at 8 uA, 120 runs, all through) gave the ranges below. In 24 of the 30 samples at each corner gm8 / g2 stays
 at or below 0.2 at no load. In the other 6 the second output's copy errors leave it nothing to push, N1
 comes down and M8 holds the gate.
 
