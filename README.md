@@ -57,7 +57,9 @@ worst value over the corners, ESR values, supplies, loads and samples of the row
 measured gives no figure. The whole of `.ci/run` took 1227 s (20 min 27 s): 216 s for signoff/core.toml and
 998 s for signoff/schald.toml, and both runs ended SIGNOFF OPEN with exit 0. The rows of the current limit
 ran their 30 samples at tt only. Every row that is not met stands in signoff/pending with its best figure and
-reason.
+reason. A second clean-clone `.ci/run` on commit 6427820, which differs only in the hand-off crossing reader's
+file and tests and in documents, took 1275 s (215 s and 1048 s), passed 87 pytest cases and gave the same
+table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
