@@ -1,11 +1,11 @@
-* Schald loop gain at FB by Tian's two injections
+* Schald loop gain at FB or VG by Tian's two injections
 
 * ----------------------------------------------------------------------------
-* loop.sp    Loop gain at FB over a range of loads
+* loop.sp    Loop gain at FB or VG over a range of loads
 * ----------------------------------------------------------------------------
 
 * load range, a point every 1/loop_per_decade decade and one at loop_to
-.param esr=0.05
+.param esr=0.05 cut_gate=0
 .param loop_from=10u loop_to=20m loop_per_decade=8
 .param tpower=3m tdwell=150u
 
@@ -14,19 +14,30 @@
 .csparam loop_last={ceil(loop_span - 1e-6)}
 .csparam loop_log_from={log10(loop_from)} loop_log_to={log10(loop_to)}
 .csparam loop_step={1/loop_per_decade} loop_power={tpower} loop_dwell={tdwell}
+.csparam loop_cut_gate={cut_gate}
 .include board.inc
 
 * ============================================================================
-* Regulator built from its blocks, broken at FB
+* Regulator built from its blocks, broken at FB or at VG
 * ============================================================================
 
+* The FB break opens the main loop only. The VG break, between the core and
+* the pass cell, opens every loop through the pass device, the one through Cc
+* and the follower and those through the sense copies among them.
 xbias  vin 0 en ibp ibn rdy schald_bias
+.if (cut_gate == 1)
+xcore  vin 0 vref fb vout vg ibp ibn rdy isns isns2 ibc schald_core
+xpass  vin vgp vout isns isns2 ibc 0 schald_pass
+xdiv   vout fb 0 schald_divider
+Vinj   vgp  vg   dc 0 ac 0
+Iinj   0    vg   dc 0 ac 0
+.else
 xcore  vin 0 vref fb vout vg ibp ibn rdy isns isns2 ibc schald_core
 xpass  vin vg vout isns isns2 ibc 0 schald_pass
 xdiv   vout fbd 0 schald_divider
-
 Vinj   fb   fbd  dc 0 ac 0
 Iinj   0    fbd  dc 0 ac 0
+.endif
 
 Vsup   vsup 0    dc {vdd} pwl(0 0 10u {vdd})
 
@@ -58,8 +69,11 @@ Rgrid  grid_n  0  1meg
 * ============================================================================
 
 .include guess.inc
-.if (guess == 1)
+.if ((guess == 1) && (cut_gate == 0))
 .nodeset v(fbd)={g3}
+.endif
+.if ((guess == 1) && (cut_gate == 1))
+.nodeset v(vgp)={g1}
 .endif
 
 .control
@@ -187,7 +201,11 @@ if ($#guess_lost eq 0) and ($tran_short eq 0)
       * would give the loop of another state, so the pass current must agree.
       let drift = abs(($ipass_v) - ($ipass_op)) + abs(($ipass_i) - ($ipass_op))
       if drift le 0.01*abs($ipass_op) + 1n
-        wrdata loop_$indextext ac1.v(fbd) ac1.i(vinj) v(fbd) i(vinj)
+        if loop_cut_gate eq 1
+          wrdata loop_$indextext ac1.v(vg) ac1.i(vinj) v(vg) i(vinj)
+        else
+          wrdata loop_$indextext ac1.v(fbd) ac1.i(vinj) v(fbd) i(vinj)
+        end
       else
         echo "load $loadtext A: ac operating point differs from the op (pass current $ipass_op, $ipass_v, $ipass_i A), loop gain not measured"
       end
