@@ -53,7 +53,7 @@ BANDS = [
     ("nmos", ["sinks", "xota.xmnb", "xota.xmsn", "xota.xmcn2", "xota.xmcp1", "xota.xmsa", "xota.xmsf",
               "xota.xmcap", "xota.xmsb", "xota.xmc1", "xota.xmc2", "xota.xmcl", "xota.xmdr", "xota.xmdk",
               "xota.xmqd", "xota.xmqo", "xota.xmdc", "xota.xmdcs"]),
-    ("nmos", ["low_gate", "xbuf.xmskc", "xbuf.xmrs", "xbuf.xm18", "xbuf.xm18f", "xbuf.xm9n", "xbuf.xm9c",
+    ("nmos", ["low_gate", "xbuf.xmskc", "xbuf.xmrs", "xbuf.xm18", "xbuf.xm18sw", "xbuf.xm18f", "xbuf.xm9n", "xbuf.xm9c",
               "xbuf.xmlrd", "xbuf.xmlc", "xbuf.xmgsw", "xbuf.xmhr", "xbuf.xmhcd", "xbuf.xmhk", "xbuf.xmhl",
               "xbuf.xmrn", "xbuf.xmrel", "xbuf.xmibc", "xss.xmsw", "xss.xmbn", "xss.xmrn", "xss.xmrs",
               "xlim.xmca", "xlim.xmna", "xlim.xmea", "xlim.xmfa", "xlim.xmla", "xlim.xmnb", "xlim.xmeb",

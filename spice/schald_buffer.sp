@@ -40,7 +40,8 @@ xr2j   R2I  VG   VSS rhigh w=0.5u l=145u
 * ============================================================================
 
 xm8    D8   N1   VG   VG   sg13_hv_pmos w=100u l=0.4u ng=10  ; own NWell on VG, wide for a low VSG near the follower floor
-xm18   D8   ISNS VSS  VSS  sg13_hv_nmos w=400u l=2u  ; 40 x sense, the follower's drain limit above the floor
+xm18   D8   ISNS S18  VSS  sg13_hv_nmos w=400u l=2u  ; 40 x sense, the follower's drain limit above the floor
+xm18sw S18  RDY  VSS  VSS  sg13_hv_nmos w=20u  l=0.45u  ; limit off while RDY is low, so EN low under load cannot hold VG down through MP's sense copy
 xm18f  D8   IBP  VSS  VSS  sg13_hv_nmos w=20u  l=4u  ; 0.5 uA floor, so M8 can bring VG down after MP was off; draws nothing while M8 is off
 
 * follower bias, 5 x the sensed current up to 3 uA
