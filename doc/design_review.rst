@@ -994,3 +994,30 @@ table.
      - open; the plan's areas for the second output's mirrors (500 and 160 um2) and the dc bench's stiff
        ramps across the hand-off (timestep too small in 2 of 90 runs)
      - accuracy_high and the dc bench on 30 samples at every corner
+
+13. Loops through the pass device and EN under load
+====================================================
+
+Two faults were found on the landed circuit by benches that the earlier rows did not have. The findings and
+their state are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M15
+     - every corner, broken at VG: the loop through Cc, xmc2, N1, M8 and MP crosses above gm(xmc2)/(2 pi Cc),
+       11 to 15 degrees
+     - blocks stability
+     - open; no fixed N1 network also holds the 1 uA main loop (entry 63)
+     - gate_margin, pending
+   * - M16
+     - 60 Ohm, EN low: M18's sensed-current sink keeps M8 holding VG low, 17.5 mA drawn
+     - enable fails
+     - xm18sw opens M18's source while RDY is low
+     - enable_off_current

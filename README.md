@@ -42,7 +42,7 @@ The cells are listed in the table below.
 | schald_core | spice/schald_core.sp | schald_ota, schald_buffer, schald_limit, schald_softstart and Cc |
 | schald_ota | spice/schald_ota.sp | PMOS pair with a third input on SS, folded cascode, tail of 100 nA plus 1.4 times the sensed current up to 1.4 uA (1.2 times through a 5 kHz rhigh and cap_cmim low-pass, 0.2 times direct), N2 diode clamp and an active clamp that compares N2 with a replica |
 | schald_softstart | spice/schald_softstart.sp | SS ramp from RDY (VOUT at 13 V/ms up to 0.9 V, then 5 V/ms), reset while RDY is low, tail boost flag SB below VOUT 0.9 V |
-| schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 4.3 MOhm to VR, a PMOS diode of the pass device's length at its no-load current density; follower M8 with its drain limit of 40 times the sensed current over a 0.5 uA floor; low catcher into the sink MG; high catcher, clamped from VR, with its push capped at 40 times the sensed current; start-up hold; release sink |
+| schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 4.3 MOhm to VR, a PMOS diode of the pass device's length at its no-load current density; follower M8 with its drain limit of 40 times the sensed current over a 0.5 uA floor, opened while RDY is low; low catcher into the sink MG; high catcher, clamped from VR, with its push capped at 40 times the sensed current; start-up hold; release sink |
 | schald_limit | spice/schald_limit.sp | Current limit of 2000 VREF / R, one comparator on each sense path, each with its own pull-up on VG |
 | schald_pass | spice/schald_pass.sp | One 8 mm instance, two 1/2000 sense copies and the common-gate stage |
 | schald_divider | spice/schald_divider.sp | 3 MOhm rhigh, 2 um wide, 20 equal units |
@@ -265,35 +265,38 @@ withholds its figures when the regulator is off: bias below 10 nA, RDY below VIN
 | function, step, startup, limit, short, startload, quiet | power-up, then their loads | as the configuration lists |
 | handoff | power-up, then one constant load, settled as in quiet | the drivers' currents, gm8 over g2 and the holder's ratio, averaged over the last time constant |
 | handofflevel | power-up, then a load staircase from 1 to 100 uA, each step held three time constants | the load at which gm8 equals g2, interpolated in log load |
+| enoff | steady VIN, 60 Ohm, EN through 10 kOhm rising at 20 us, falling at 520 us and rising again at 1000 us | the supply current averaged from 295 to 305 us after EN falls, and the highest VOUT after EN rises again |
 
 Operating points stay for the loop bench alone. Its guesses name only nets that the drawn core will keep: the
 top-level nets, nets inside the schematic blocks (bias, pass, divider) and the nets of schald_core itself,
 listed in benches/guess.nets, from which scripts/guesses.py writes guess.inc and guess.ctl. The layout labels
 the core-level names of that list. A bench whose netlist lacks a guess net, or whose power-up transient stops
-early, says so and withholds its figure. The loop bench injects by Tian's method at FB at 8 points a decade
+early, says so and withholds its figure. The loop bench injects by Tian's method at FB, or with cut_gate = 1 at VG between the core and the pass cell, at 8 points a decade
 from loop_from to loop_to (10 uA to 20 mA for phase_margin, 10 uA to 1 mA for the offset row). Its power-up
 continues as a transient that steps the load through the points, 150 us each, and the state at the end of
 each step is that point's guess. A point whose op is off is solved again from another instant of its step or
 at a load up to 0.5% away, 14 attempts at most, and each ac analysis's pass current must agree with the
 checked op within 1%. schald/loopgain.py turns its output into the phase margin.
 
-Tian's injection at FB breaks the main loop only, so the quiet bench proves that the inner loops hold
-still. After a power-up the load comes on at 1 ms, and the bench waits five and watches three of the
-load's slowest time constants, 20 ms at no load and 9 ms times the square root of 0.45 uA over the load
-above it, with 400 us at least. The window is settled when C dVOUT/dt, from the means of its first and
-last fifth, is below 25 nA. The figure is VG's peak to peak about its trend line over the window, at most
-5 mV (row no_cycle), and a gate that is still but whose output moves is withheld. The largest step is 200
-ns from 1 mA up and grows with the square root of the load below it, because gear damps a small growing
-cycle when its steps are long.
+Tian's injection at FB breaks the main loop only. The cut at VG (bench loopgate, row gate_margin) opens every
+loop through the pass device as well, among them the one through Cc, N2, xmc2, N1 and M8, and the quiet bench
+proves that the inner loops hold still. After a power-up the load comes on at 1 ms, and the bench waits five
+and watches three of the load's slowest time constants, 20 ms at no load and 9 ms times the square root of
+0.45 uA over the load above it, with 400 us at least. The window is settled when C dVOUT/dt, from the means of
+its first and last fifth, is below 25 nA. The figure is VG's peak to peak about its trend line over the
+window, at most 5 mV (row no_cycle), and a gate that is still but whose output moves is withheld. The largest
+step is 200 ns from 1 mA up and grows with the square root of the load below it, because gear damps a small
+growing cycle when its steps are long.
 
 The project's own rows stand beside the specification's in signoff/schald.toml: the current limit with the
-output forced from 0 to 1.16 V (30 mismatch samples at tt), a 10 mOhm short at 1 mA and its
-recovery, start-up into 60 Ohm with EN rising at steady VIN, the loop from 10 uA to 1 mA at tt with 10
-mismatch samples, the 1, 3 and 10 mA to 20 mA steps across the region B to C change, the quiet bench at 0,
-1, 3, 10, 30 and 100 uA and 1, 10 and 20 mA at every corner, the hand-off rows at every corner (gm8 over g2
-at no load at most 0.2, MG under 2 nA at no load, the holder at 1 mA at least five times g2, the hand-off
-load at most 30 uA) and the loop from 1 to 10 uA at every corner, which the loop deck runs after a 30 ms
-power-up with 3 ms a point, since its operating points start from the transient's state.
+output forced from 0 to 1.16 V (30 mismatch samples at tt), a 10 mOhm short at 1 mA and its recovery, start-up
+into 60 Ohm with EN rising at steady VIN, the supply current 300 us after EN falls under 60 Ohm (at most 10
+uA), the loop broken at VG from 10 uA to 20 mA at both ESR values (at least 40 degrees), the loop from 10 uA
+to 1 mA at tt with 10 mismatch samples, the 1, 3 and 10 mA to 20 mA steps across the region B to C change, the
+quiet bench at 0, 1, 3, 10, 30 and 100 uA and 1, 10 and 20 mA at every corner, the hand-off rows at every
+corner (gm8 over g2 at no load at most 0.2, MG under 2 nA at no load, the holder at 1 mA at least five times
+g2, the hand-off load at most 30 uA) and the loop from 1 to 10 uA at every corner, which the loop deck runs
+after a 30 ms power-up with 3 ms a point, since its operating points start from the transient's state.
 
 Two faults are planted by patches that signoff applies to a copy of the project. The table below lists them
 with the check that must fail.

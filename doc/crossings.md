@@ -42,7 +42,7 @@ most 36 mV at every corner) and psrr_1k (at least 50 dB at 1.6 and 2.0 V), with 
 The bias cell starts and the regulator meets the function row at every crossing, where the first class-AB
 circuit (commit c3c2d3c) missed it at ss_cold_2v0 with 1.2636 V at 1 mA. The largest errors are the no-load
 outputs 4 ms after power-up, while the no-load loop is still settling. The rejection at 1 kHz misses at 1.6 V
-with ss transistors at 0 C, where 10 mA lies in region C, as at slow_cold; the terms of that miss are given in
+with ss transistors at 0 C and with ss transistors at 70 C, where 10 mA lies in region C, as at slow_cold; the terms of that miss are given in
 doc/design_review.rst, section 10, with psrrterms at each crossing.
 
 ### 2.1 Quiet bench at ss_cold_2v0

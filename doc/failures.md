@@ -766,3 +766,84 @@ against the landed schematic, are listed below.
     xmhrd  HREF HREF VQ   VQ   sg13_hv_pmos w=4u   l=8u
     xmrq   VQ   VQ   VIN  VIN  sg13_hv_pmos w=924u l=0.45u ng=231
 
+
+## 63. Loops through the pass device, closed in every cut at FB
+
+Tian's injection at FB breaks the main loop only. Broken at VG between the core and the pass cell (the loop
+deck with cut_gate = 1, `signoff sim` of loopgate on the circuit of commit 343e330, 10 mOhm), the regulator had
+14.75 degrees at 31.6 uA and 23 kHz at tt, under 40 degrees from 10 uA to 0.42 mA and again from 4.2 to
+20 mA (32.1 degrees at 10 mA), 11.1 degrees at 56 uA at fast_hot and 12.0 degrees at 20 mA at slow_cold,
+while the FB cut read 61.8 degrees or more.
+
+Cause: the loop VOUT, Cc, N2, xmc2, N1, M8, VG, MP. A probe at tt and 30 uA (voltage injection at VG after a
+power-up, hand-run) showed N2 following VOUT with 0.82 of its amplitude at 22 kHz. xmc2 carried 71 nA (gm 2.1
+uS), so above gm/(2 pi Cc), 5.5 kHz, the current through Cc is gm V rather than s Cc V, and with N1 a bare
+capacitance the loop is a double integrator at its 22 kHz crossover. VOUT to N1 lost 66 degrees there, and
+the follower (158 nA, gm 4.1 uS) from N1 to VG only 8 degrees. The same loop is the second pole of the main
+loop, so the window between the main crossover, beta gm1 / (2 pi Cc), and the corner, gm(xmc2) / (2 pi Cc),
+is only a factor of two, since xmc2 carries half the tail like each input device.
+
+Attempts, each a sweep of the loop deck from 10 uA to 20 mA at tt and 10 mOhm (`signoff sim` on copies of
+the project, ideal R and C from N1 to VIN unless named), listed as the worst margin broken at VG and at FB:
+
+| N1 network | At VG | At FB |
+|---|---|---|
+| 500 kOhm, 4 pF | 45.3 deg | 33.9 deg at 10 uA |
+| 1 MOhm, 4 pF | 44.6 deg | not run |
+| 300 kOhm, 4 pF | 39.4 deg | not run |
+| 500 kOhm, 8 pF | 39.1 deg at 10 uA | not run |
+| 1 MOhm, 2 pF | 39.9 deg at 20 mA | 43.8 deg |
+| 700 kOhm, 3 pF | 43.1 deg | 38.0 deg |
+| 500 kOhm, 2 pF | 34.2 deg at 10 mA | 43.7 deg |
+| 2 MOhm, 1 pF | 36.4 deg at 10 mA | 52.6 deg |
+| 1 MOhm, 1 pF | 33.1 deg at 10 mA | 52.5 deg |
+| 1 MOhm, 2 pF, xm9c at 24 units | 44.7 deg | not run |
+| 1 MOhm, 2 pF, xm9c at 36 units | 47.7 deg | not run |
+| 2 MOhm, 1 pF, xm9c at 24 units | 41.2 deg | 52.6 deg |
+| 1.5 MOhm, 1.5 pF, xm9c at 24 units | 43.2 deg | 47.7 deg |
+
+A large CZ moves the loop's crossover below the corner at light load but brings it near the main crossover
+at 10 uA, which then loses its margin. RZ gives N1 a flat impedance above 1 / (2 pi RZ CZ), which turns the
+double integrator at heavy load into a single one. The follower's bias, capped at 3 uA, set the gate pole at
+4 to 20 mA. The candidate on the kit's devices had five rhigh segments (2.2 MOhm) and a 1 pF cap_cmim from N1
+to VIN, and xm9c at 36 units (9 uA of follower bias from 1.8 mA up). Broken at VG it read 44.2 and 51.1
+degrees at tt (10 and 100 mOhm), 44.5 and 52.6 at fast_hot, and 53.0 degrees at the crossing of ff
+transistors, 70 C, 1.4 V and bcs passives; broken at FB 51.6 and 51.2 degrees at tt and fast_hot. Its
+drawing passed DRC and LVS. A whole `signoff run signoff/schald.toml` on it missed three rows met before:
+
+- light_load_margin, 24.4 degrees at tt and 30.4 at slow_cold from 1 to 10 uA, where the loop through Cc
+  crosses below the main crossover once N1 carries more than its own 0.26 pF;
+- startup_into_load at slow_cold, where the output settled at 1.18775 V, 0.25 mV below the band, since MG
+  must sink the larger follower bias in region C;
+- phase_margin and gate_margin at slow_cold had no figure, because no op was found at 10 and 17.8 mA from the
+  guesses in 14 attempts, with NZ a guess net. Guesses on every node of the chain, or the chain moved to the
+  VIN side of CZ, found every point of a staircase from 7.5 to 20 mA, with up to five attempts a point.
+
+psrr_1k also fell to 21.9 dB at slow_cold and 1.6 V. With 0.5 or 0.7 pF and 2.2 or 4.3 MOhm, and xm9c at 12 or
+24 units, light_load_margin at tt still read only 28.0 to 31.8 degrees and the cut at VG 32.7 to 37.4 degrees.
+
+No fixed network at N1 holds both rows. The main loop needs the loop through Cc to cross above its own
+crossover, beta gm1 / (2 pi Cc), at 1 uA, and the cut at VG needs it to cross below gm(xmc2) / (2 pi Cc) at
+30 uA. From 1 to 30 uA both are set by the 100 nA static tail and hardly move, while that loop's crossover,
+gmp Cc / (2 pi Cout C(N1)), grows with gmp, about thirty times from 1 to 30 uA, so gm(xmc2) / (beta gm1)
+would have to exceed about a hundred, where it is two. The loop exists only while M8 carries N1 onto VG. It
+goes away where the follower is off at light load and the second output drives the gate, which is the
+specification's hand-off (entries 57 to 62), not built in this circuit.
+
+Region C at slow_cold is a second case. With MG on the gate at 20 mA, M8 off (0.9 nA) and xmc2 at 485 nA, the
+loop through Cc, N1, the low catcher and MG crosses near 240 kHz with 22.9 degrees at 10 mOhm (probe on the
+candidate). Its phase sits between -177 and -157 degrees from 30 kHz to 300 kHz, a double integrator of VG on
+the pass gate and VOUT on 1 uF, and neither the catcher's gain nor the tail moves it: the tail's cap doubled
+gave 23.8 degrees, MG at four units 20.5 and xmlk at five units 20.1 (the same probe).
+
+Not fixed. The circuit stays as it was, and the row gate_margin stands in signoff/pending.
+
+## 64. EN low under load
+
+With 60 Ohm on the output, EN low after regulation left the pass device on: 17.5 mA from the supply 300 us
+after EN fell, VOUT at 1.010 V and 1.257 V after EN rose again (`signoff sim` of enoff at tt, the circuit of
+commit 343e330). With the bias off, N1 falls, M8 conducts from VG, and M18, which sinks 40 times the sensed
+current, holds D8 low because MP's sense copy still conducts, so the gate holds MP on through its own sensed
+current. xmrdy is too weak to lift VG against it. Fix: xm18sw in M18's source, off while RDY is low, as xmgsw
+is in MG's. The supply current then read 0.055, 0.061 and 0.095 uA at tt, slow_cold and fast_hot, and the
+output after the re-enable rose no higher than the regulated level (the same bench).
