@@ -76,7 +76,7 @@ innerloops:
 # Long runs outside CI, results recorded in doc/crossings.md
 # ============================================================================
 
-.PHONY: crossings regionbc quiet-samples handoff-samples mismatch
+.PHONY: crossings regionbc quiet-samples handoff-samples mismatch extracted-quiet
 
 # shortest benches at ss 0 C 2.0 V, ff 70 C 1.4 V and passives against transistors
 crossings:
@@ -113,3 +113,16 @@ handoff-samples:
 mismatch:
 	$(PYTHON) scripts/mismatch.py --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) \
 	  $(if $(SAMPLES),--samples $(SAMPLES)) $(if $(JOBS),-j $(JOBS))
+
+# the regulator on the drawn core, quiet bench at the loads and supplies where it cycles
+EXTRACTED_QUIET := build/extracted_quiet/extracted_quiet.toml
+extracted-quiet: extracted
+	@mkdir -p $(dir $(EXTRACTED_QUIET))
+	@printf '%s\n' 'include = "signoff/schald.toml"' '' \
+	  '[[cell]]' 'name      = "schald_core"' 'layout    = "build/gds/schald_core.gds"' \
+	  'extracted = "build/extracted/schald_core.merged.spice"' '' \
+	  '[[corner]]' 'name    = "tt_1v4"' 'process = "tt"' 'vdd     = 1.4' 'temp    = 27' '' \
+	  '[[corner]]' 'name    = "ss_hot_1v4"' 'process = "ss"' 'vdd     = 1.4' 'temp    = 70' \
+	  'res     = "wcs"' 'cap     = "wcs"' 'hbt     = "wcs"' > $(EXTRACTED_QUIET)
+	-signoff sim $(EXTRACTED_QUIET) quiet --corner slow_cold --at iq_load=1e-2,2e-2 --out build/extracted_quiet/slow_cold
+	-signoff sim $(EXTRACTED_QUIET) quiet --corner tt_1v4,ss_hot_1v4 --at iq_load=2e-2 --out build/extracted_quiet/vin_1v4
