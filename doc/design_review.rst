@@ -1014,7 +1014,7 @@ their state are listed in the following table.
      - every corner, broken at VG: the loop through Cc, xmc2, N1, M8 and MP crosses above gm(xmc2)/(2 pi Cc),
        11 to 15 degrees
      - blocks stability
-     - open; no fixed N1 network also holds the 1 uA main loop (entry 63)
+     - open; no N1 network also holds the 1 uA main loop (entry 63)
      - gate_margin, pending
    * - M16
      - 60 Ohm, EN low: M18's sensed-current sink keeps M8 holding VG low, 17.5 mA drawn

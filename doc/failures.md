@@ -826,9 +826,12 @@ No fixed network at N1 holds both rows. The main loop needs the loop through Cc 
 crossover, beta gm1 / (2 pi Cc), at 1 uA, and the cut at VG needs it to cross below gm(xmc2) / (2 pi Cc) at
 30 uA. From 1 to 30 uA both are set by the 100 nA static tail and hardly move, while that loop's crossover,
 gmp Cc / (2 pi Cout C(N1)), grows with gmp, about thirty times from 1 to 30 uA, so gm(xmc2) / (beta gm1)
-would have to exceed about a hundred, where it is two. The loop exists only while M8 carries N1 onto VG. It
-goes away where the follower is off at light load and the second output drives the gate, which is the
-specification's hand-off (entries 57 to 62), not built in this circuit.
+would have to exceed about a hundred, where it is two. The loop exists only while M8 carries N1 onto VG, so
+it goes away only at loads where the follower is off and the second output drives the gate alone. In this
+circuit M8 holds the gate from no load (entries 57 to 62), and a hand-off at 30 uA, the bound of the row
+handoff_load, would still leave the loop from 30 uA up. The reference design keeps its buffer off below 5 mA
+of its 300 mA (Jeon, Guo and Roh, Section II), where this design's second output had a gate pole below the
+crossover at 1 mA (doc/design_review.rst, R1).
 
 Region C at slow_cold is a second case. With MG on the gate at 20 mA, M8 off (0.9 nA) and xmc2 at 485 nA, the
 loop through Cc, N1, the low catcher and MG crosses near 240 kHz with 22.9 degrees at 10 mOhm (probe on the
