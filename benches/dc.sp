@@ -30,6 +30,11 @@ Vprobe probe 0 dc 0.6
 .include pacer.inc
 
 .options method=gear reltol=1e-4
+
+* A truncation-error factor of 1 instead of 7, because about one mismatch
+* sample in fifty stopped with timestep too small in the power-up at the
+* default. It costs about 1.8 times the run time.
+.options trtol=1
 .save v(vout) v(vin) v(xdut.rdy) i(vprobe)
 
 .control

@@ -1019,5 +1019,5 @@ their state are listed in the following table.
    * - M16
      - 60 Ohm, EN low: M18's sensed-current sink keeps M8 holding VG low, 17.5 mA drawn
      - enable fails
-     - xm18sw opens M18's source while RDY is low
+     - xmrdn holds N1 at VIN, so M8 is off, while RDY is low
      - enable_off_current

@@ -40,8 +40,7 @@ xr2j   R2I  VG   VSS rhigh w=0.5u l=145u
 * ============================================================================
 
 xm8    D8   N1   VG   VG   sg13_hv_pmos w=100u l=0.4u ng=10  ; own NWell on VG, wide for a low VSG near the follower floor
-xm18   D8   ISNS S18  VSS  sg13_hv_nmos w=400u l=2u  ; 40 x sense, the follower's drain limit above the floor
-xm18sw S18  RDY  VSS  VSS  sg13_hv_nmos w=20u  l=0.45u  ; limit off while RDY is low, so EN low under load cannot hold VG down through MP's sense copy
+xm18   D8   ISNS VSS  VSS  sg13_hv_nmos w=400u l=2u  ; 40 x sense, the follower's drain limit above the floor
 xm18f  D8   IBP  VSS  VSS  sg13_hv_nmos w=20u  l=4u  ; 0.5 uA floor, so M8 can bring VG down after MP was off; draws nothing while M8 is off
 
 * follower bias, 5 x the sensed current up to 3 uA
@@ -90,10 +89,11 @@ xmhpd  HP   HP   VIN  VIN  sg13_hv_pmos w=2u   l=1u  ; diode
 xmhp   VG   HP   VIN  VIN  sg13_hv_pmos w=40u  l=1u  ; x 20, about 30 uA fully steered
 
 * ============================================================================
-* Start-up hold and release sink
+* Start-up and enable holds, release sink
 * ============================================================================
 
 xmrdy  VG   RDY  VIN  VIN  sg13_hv_pmos w=0.5u l=10u  ; holds MP off until the bias runs, weak so the operating point still converges
+xmrdn  N1   RDY  VIN  VIN  sg13_hv_pmos w=0.5u l=0.45u  ; holds M8 off while RDY is low, so that under load MP's sensed current cannot keep VG low through M18
 
 * release: on when the diode-side branch exceeds 0.7 of the tail
 xmrp   REL  PL   VIN  VIN  sg13_hv_pmos w=16u  l=4u  ; 1 x branch

@@ -42,7 +42,7 @@ The cells are listed in the table below.
 | schald_core | spice/schald_core.sp | schald_ota, schald_buffer, schald_limit, schald_softstart and Cc |
 | schald_ota | spice/schald_ota.sp | PMOS pair with a third input on SS, folded cascode, tail of 100 nA plus 1.4 times the sensed current up to 1.4 uA (1.2 times through a 5 kHz rhigh and cap_cmim low-pass, 0.2 times direct), N2 diode clamp and an active clamp that compares N2 with a replica |
 | schald_softstart | spice/schald_softstart.sp | SS ramp from RDY (VOUT at 13 V/ms up to 0.9 V, then 5 V/ms), reset while RDY is low, tail boost flag SB below VOUT 0.9 V |
-| schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 4.3 MOhm to VR, a PMOS diode of the pass device's length at its no-load current density; follower M8 with its drain limit of 40 times the sensed current over a 0.5 uA floor, opened while RDY is low; low catcher into the sink MG; high catcher, clamped from VR, with its push capped at 40 times the sensed current; start-up hold; release sink |
+| schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 4.3 MOhm to VR, a PMOS diode of the pass device's length at its no-load current density; follower M8 with its drain limit of 40 times the sensed current over a 0.5 uA floor; low catcher into the sink MG; high catcher, clamped from VR, with its push capped at 40 times the sensed current; start-up hold on VG and enable hold on N1; release sink |
 | schald_limit | spice/schald_limit.sp | Current limit of 2000 VREF / R, one comparator on each sense path, each with its own pull-up on VG |
 | schald_pass | spice/schald_pass.sp | One 8 mm instance, two 1/2000 sense copies and the common-gate stage |
 | schald_divider | spice/schald_divider.sp | 3 MOhm rhigh, 2 um wide, 20 equal units |

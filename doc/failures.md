@@ -847,6 +847,13 @@ With 60 Ohm on the output, EN low after regulation left the pass device on: 17.5
 after EN fell, VOUT at 1.010 V and 1.257 V after EN rose again (`signoff sim` of enoff at tt, the circuit of
 commit 343e330). With the bias off, N1 falls, M8 conducts from VG, and M18, which sinks 40 times the sensed
 current, holds D8 low because MP's sense copy still conducts, so the gate holds MP on through its own sensed
-current. xmrdy is too weak to lift VG against it. Fix: xm18sw in M18's source, off while RDY is low, as xmgsw
-is in MG's. The supply current then read 0.055, 0.061 and 0.095 uA at tt, slow_cold and fast_hot, and the
-output after the re-enable rose no higher than the regulated level (the same bench).
+current. xmrdy is too weak to lift VG against it.
+
+A switch in M18's source, off while RDY is low as xmgsw is in MG's, turned the regulator off (0.055, 0.061 and
+0.095 uA at tt, slow_cold and fast_hot, the same bench, commit b751091). In the CI run of commit 3bd10a7 one
+of the 90 dc runs (tt, sample 12) then stopped with timestep too small 4.96 us into the VIN ramp. The same
+deck with that switch's gate on VIN, every mismatch draw unchanged, ran through, so the node between M18 and
+its switch, floating while RDY is low, made the power-up stiff. Fix: xmrdn pulls N1 to VIN while RDY is low,
+so M8 is off and VG rises, and no node floats. The supply current then read 0.036, 0.035 and 0.076 uA at tt,
+slow_cold and fast_hot, and the output after the re-enable rose no higher than the regulated level (the same
+bench).
