@@ -853,7 +853,18 @@ A switch in M18's source, off while RDY is low as xmgsw is in MG's, turned the r
 0.095 uA at tt, slow_cold and fast_hot, the same bench, commit b751091). In the CI run of commit 3bd10a7 one
 of the 90 dc runs (tt, sample 12) then stopped with timestep too small 4.96 us into the VIN ramp. The same
 deck with that switch's gate on VIN, every mismatch draw unchanged, ran through, so the node between M18 and
-its switch, floating while RDY is low, made the power-up stiff. Fix: xmrdn pulls N1 to VIN while RDY is low,
+its switch, floating while RDY is low, made the power-up stiff, though entry 65 shows that the dc bench's
+power-up was fragile anyway. Fix: xmrdn pulls N1 to VIN while RDY is low,
 so M8 is off and VG rises, and no node floats. The supply current then read 0.036, 0.035 and 0.076 uA at tt,
 slow_cold and fast_hot, and the output after the re-enable rose no higher than the regulated level (the same
 bench).
+
+## 65. DC bench power-up on redrawn mismatch samples
+
+Every device added to the netlist changes the mismatch draws of the devices after it. With xmrdn in place of
+M18's switch, 2 of the 90 dc runs stopped with timestep too small (slow_cold sample 7 at 7.1 us, fast_hot
+sample 27 at 65.6 us, `signoff sim` of dc on 30 samples at each corner, commit e9b5721's circuit). Both decks,
+and the stopped tt sample of entry 64, ran through with ngspice's truncation-error factor trtol at 1 instead
+of 7, and a tighter abstol of 1e-14 cleared two of the three. Fix: trtol = 1 in the dc bench, which took a
+sample from 14 to 26 s. All 90 runs then gave a figure (accuracy_low 1.1838 V at slow_cold, accuracy_high
+1.2147 V at fast_hot, the same command).
