@@ -217,8 +217,8 @@ into a 160 kHz relaxation cycle at slow_cold and 20 mA, in which N1 slews betwee
 catchers take VG in turn (doc/failures.md, entry 56). It also cycles at VIN 1.4 V with 10 mA at slow_cold, and
 with 20 mA at typical transistors (27 C) and with ss transistors at 70 C (wcs passives): the quiet bench's
 gate ripple read 862, 629 and 646 mV peak to peak there, with VOUT swinging between 1.173 and 1.243 V (`make
-extracted-quiet` on commit e9b5721). The schematic core holds the gate within 1e-5 mV at all three (row
-no_cycle at slow_cold, and `signoff sim` of the quiet bench at the two 1.4 V points on the same commit). The
+extracted-quiet` on commit e9b5721). The schematic core holds the gate within 1.2e-4 mV at the two 1.4 V
+points (`signoff sim` of the quiet bench on the same commit) and at slow_cold with 10 mA (row no_cycle). The
 same 20 mA cycle at slow_cold appears on the schematic once its devices carry the drawn finger counts, so the
 schematic keeps single fingers where the layout draws several until the cycle is removed; LVS does not compare
 finger counts. The core's own row, the OTA's offset, runs on the extracted core and misses at slow_cold for
