@@ -260,15 +260,15 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
                    # signoff/, then signoff/pending
 
 The core's layout needs gdstk and KLayout's Python module ($PYTHON_EXE, default /opt/eda/bin/python3); `make
-layout`, `make extracted` and `make pictures` build the GDS, the extracted netlist and the two pictures.
-Other targets: `make tables` remakes the gm/ID tables in tables/, `make handoff` runs the hand-off bench at
-three corners, `make handoff-samples` repeats it at no load and 1 mA on 30 mismatch samples at tt and
-slow_cold, `make innerloops` measures the inner loops at one corner (LOADS=10u,1m and LOOPS=adaptive_tail
-select a part), `make mismatch` splits the output's mismatch spread by matched group (doc/mismatch.md), and
-`make crossings`, `make regionbc` and `make quiet-samples` run the long cases outside CI, whose results stand
-in doc/crossings.md and doc/design_review.rst. The psrrterms bench, which no row uses, gives the two terms of
-the supply rejection at 1 kHz (the gate's following of VIN and the open-loop rejection, with FB held after
-the power-up).
+layout`, `make extracted` and `make pictures` build the GDS, the extracted netlist and the two pictures. Other
+targets: `make tables` remakes the gm/ID tables in tables/, `make handoff` runs the hand-off bench at three
+corners, `make handoff-samples` repeats it at no load and 1 mA on 30 mismatch samples at tt and slow_cold,
+`make innerloops` measures the inner loops at one corner (LOADS=10u,1m and LOOPS=adaptive_tail select a part),
+`make mismatch` splits the output's mismatch spread by matched group (doc/mismatch.md), and `make crossings`,
+`make regionbc`, `make quiet-samples` and `make extracted-quiet` run the long cases outside CI, whose results
+stand in doc/crossings.md, doc/design_review.rst and section 3. The psrrterms bench, which no row uses, gives the two
+terms of the supply rejection at 1 kHz (the gate's following of VIN and the open-loop rejection, with FB held
+after the power-up).
 
 ## 5. Verification
 

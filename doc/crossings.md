@@ -52,6 +52,14 @@ The quiet bench (README, section 4) ran at ss_cold_2v0 at every load of the no_c
 rest balance and areas. The gate held still at every load, within 7e-5 mV peak to peak about its trend. It
 was not rerun on d259383; the CI run holds the quiet bench at the three corners.
 
+### 2.2 Loop broken at VG at ff_hot_1v4
+
+The loop deck broken at VG between the core and the pass cell (bench loopgate, row gate_margin) ran once at
+ff_hot_1v4 from 10 uA to 20 mA on commit fcf408e, with the configuration that `make crossings` writes. It
+misses, as at the three corners: the worst load is 56 uA, with 10.9 degrees at 33 kHz at 10 mOhm and 11.2
+degrees at 100 mOhm. At that crossing the candidate of doc/failures.md, entry 63, read 53.0 degrees at both
+ESR values before it was dropped for light_load_margin.
+
 ## 3. Review cases
 
 The review's own cases are rows of signoff/schald.toml under "Review cases", and the README's results table,
