@@ -57,8 +57,8 @@ was not rerun on d259383; the CI run holds the quiet bench at the three corners.
 The loop deck broken at VG between the core and the pass cell (bench loopgate, row gate_margin) ran once at
 ff_hot_1v4 from 10 uA to 20 mA on commit fcf408e, with the configuration that `make crossings` writes. It
 misses, as at the three corners: the worst load is 56 uA, with 10.9 degrees at 33 kHz at 10 mOhm and 11.2
-degrees at 100 mOhm. At that crossing the candidate of doc/failures.md, entry 63, read 53.0 degrees at both
-ESR values before it was dropped for light_load_margin.
+degrees at 100 mOhm. At that crossing the candidate of doc/failures.md, entry 63, read 53.0 and 53.1 degrees
+at the two ESR values before it was dropped for light_load_margin.
 
 ## 3. Review cases
 
