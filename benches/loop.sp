@@ -25,14 +25,13 @@
 * the pass cell, opens every loop through the pass device, the one through Cc
 * and the follower and those through the sense copies among them.
 xbias  vin 0 en ibp ibn rdy schald_bias
-.if (cut_gate == 1)
 xcore  vin 0 vref fb vout vg ibp ibn rdy isns isns2 ibc schald_core
+.if (cut_gate == 1)
 xpass  vin vgp vout isns isns2 ibc 0 schald_pass
 xdiv   vout fb 0 schald_divider
 Vinj   vgp  vg   dc 0 ac 0
 Iinj   0    vg   dc 0 ac 0
 .else
-xcore  vin 0 vref fb vout vg ibp ibn rdy isns isns2 ibc schald_core
 xpass  vin vg vout isns isns2 ibc 0 schald_pass
 xdiv   vout fbd 0 schald_divider
 Vinj   fb   fbd  dc 0 ac 0
