@@ -49,14 +49,17 @@ The cells are listed in the table below.
 
 ## 2. Results
 
-The table below is copied from the table of the CI sign-off run (`.ci/run` on a clean clone of commit 86b4a86
+The table below is copied from the table of the CI sign-off run (`.ci/run` on a clean clone of commit 581e124
 with an empty HOME, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every figure comes
 from the schematic: the core is simulated from spice/schald_core.sp with single-finger devices, not from its
 extracted layout (section 3), and the pass array carries its estimated wire loads. Worst is the worst value
 over the corners, ESR values, supplies, loads and samples of the row, and a row that is not measured gives no
-figure. The whole of `.ci/run` took 1633 s (27 min 13 s): 215 s for signoff/core.toml and 1404 s for
+figure. The whole of `.ci/run` took 1726 s (28 min 46 s): 242 s for signoff/core.toml and 1467 s for
 signoff/schald.toml, and both runs ended SIGNOFF OPEN with exit 0. The rows of the current limit ran their 30
-samples at tt only. Every row that is not met stands in signoff/pending with its best figure and reason.
+samples at tt only. Every row that is not met stands in signoff/pending with its best figure and reason. An
+earlier clean-clone `.ci/run` on commit 86b4a86, which differs in the loop deck's layout of its two cuts (the
+core's instance listed in both branches) and in documents, took 1633 s and gave the same table but for
+offset_handoff, where 4 of 10 samples read 0 degrees and the greatest 63.3 degrees.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -91,7 +94,7 @@ samples at tt only. Every row that is not met stands in signoff/pending with its
 | Phase margin, worst load from 1 uA to 10 uA | at least 40 | 49.399 | deg | tt esr=0.01 loop_from=1e-06 loop_to=1e-05 tdwell=0.003 tpower=0.03 | 49.399 | 70.925 | met on the schematic |
 | Supply current 300 us after EN falls under a 60 Ohm load | at most 10 | 0.07589 | uA | fast_hot | 0.035329 | 0.07589 | met on the schematic |
 | EN rising at steady VIN into 60 Ohm, time until VOUT stays within 1.188 to 1.212 V | at most 300 | 281.4 | us | slow_cold | 95.6 | 281.4 | met on the schematic |
-| Phase margin from 10 uA to 1 mA in every mismatch sample, offset between the OTA's two outputs | at least 40 | 0 | deg | tt loop_to=0.001 sample 3 | 0 | 63.273 | missed on the schematic |
+| Phase margin from 10 uA to 1 mA in every mismatch sample, offset between the OTA's two outputs | at least 40 | 0 | deg | tt loop_to=0.001 sample 1 | 0 | 65.265 | missed on the schematic |
 | Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.6 and 1.8 V, regions B and C | at most 80 | 26.527 | mV | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 5.8564 | 26.527 | met on the schematic |
 | Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.4 V, regions B and C | at most 80 | 27.493 | mV | tt esr=0.1 iload_low=0.001 vdd=1.4 | 7.2565 | 27.493 | met on the schematic |
 | Settling within 1 percent after the rising step, VIN 1.6 and 1.8 V | at most 30 | 4.9 | us | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 0 | 4.9 | met on the schematic |
@@ -119,7 +122,7 @@ to 0.97 with the loop open, so the rejection rests on about 24 dB of loop gain a
 attempts reached at most 37.4 dB (doc/design_review.rst, section 10; doc/failures.md, entries 40 to 44). The
 specification's hand-off is not built in this circuit: M8 holds the gate from no load, with gm8 at 3.9 to 6.8
 times the second output's conductance there, so handoff_off is missed and handoff_load has no figure (section
-2.1). offset_handoff gives a figure in every sample, but 4 of 10 read 0 degrees from a loop sign that turns at
+2.1). offset_handoff gives a figure in every sample, but 7 of 10 read 0 degrees from a loop sign that turns at
 low frequency while their crossover matches the good samples. model_pm waits for the loop model. The low
 catcher's own loop at slow_cold and 20 mA crosses with 39.2 degrees, short of the plan's 45 (pending row
 catcher_margin), and the loop through Cc and the low catcher has 12 degrees once the devices carry the drawn
@@ -192,7 +195,7 @@ samples at tt and slow_cold.
 EN low turns the regulator off under load. The bias cell then stops and RDY falls, xmrdn holds N1 at VIN, so
 M8 is off, and xmrdy lifts VG, so MP and its sensed current turn off together. The enoff bench runs the
 regulator into 60 Ohm with EN through 10 kOhm, takes EN low after regulation and high again after 480 us. The
-table below gives its figures from the CI run of commit 86b4a86 (schematic,
+table below gives its figures from the CI run of commit 581e124 (schematic,
 build/signoff/schald/spec/enoff/*/run.log).
 
 | Corner | Supply current 300 us after EN falls | VOUT then | Highest VOUT after EN rises again |
