@@ -127,8 +127,8 @@ low frequency while their crossover matches the good samples. model_pm waits for
 catcher's own loop at slow_cold and 20 mA crosses with 39.2 degrees, short of the plan's 45 (pending row
 catcher_margin), and the loop through Cc and the low catcher has 12 degrees once the devices carry the drawn
 finger counts (doc/failures.md, entry 56). In this run signoff noted that some operating points of the loop,
-loopgate, enoff, startload and offset benches converged only by ngspice's transient fallback, and that
-psrrterms and loopbc, which no row uses, were not run.
+loopgate, enoff and startload benches converged only by ngspice's transient fallback, and that psrrterms and
+loopbc, which no row uses, were not run.
 
 The core's own configuration, signoff/core.toml, ran on the drawn core in the same CI run: the kit's DRC found
 no violation, LVS matched 159 devices and 12 ports, pex passed on the merged extraction with 8778 fF of wiring
