@@ -5,6 +5,7 @@
 * ----------------------------------------------------------------------------
 
 .param esr=0.05 ten=20u toff=520u tback=1000u
+.csparam en_off={toff} en_back={tback}
 .include ../spice/schald.sp
 
 * ============================================================================
@@ -24,7 +25,7 @@ Ven    en0    0      pwl(0 0 {ten} 0 {ten+1u} {vdd} {toff} {vdd} {toff+1u} 0 {tb
 Ren    en0    en     10k
 
 * ============================================================================
-* Regulator, steady supply, 20 mA load
+* Regulator, steady supply, 60 Ohm load
 * ============================================================================
 
 xdut   vin vout vref en 0 schald
@@ -40,8 +41,8 @@ tran 0.2u 1400u
 linearize v(vout) v(en0) v(xdut.rdy) v(xdut.vg) i(vsup)
 let t = time
 let v = v(vout)
-let toff = 520u
-let tback = 1000u
+let toff = en_off
+let tback = en_back
 
 * regulating before EN falls
 let before = (t ge toff - 20u)*(t lt toff)
