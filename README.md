@@ -49,17 +49,18 @@ The cells are listed in the table below.
 
 ## 2. Results
 
-The table below is copied from the table of the CI sign-off run (`.ci/run` on a clean clone of commit 581e124
+The table below is copied from the table of the CI sign-off run (`.ci/run` on a clean clone of commit 22a9e5f
 with an empty HOME, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every figure comes
 from the schematic: the core is simulated from spice/schald_core.sp with single-finger devices, not from its
 extracted layout (section 3), and the pass array carries its estimated wire loads. Worst is the worst value
 over the corners, ESR values, supplies, loads and samples of the row, and a row that is not measured gives no
-figure. The whole of `.ci/run` took 1726 s (28 min 46 s): 242 s for signoff/core.toml and 1467 s for
+figure. The whole of `.ci/run` took 1708 s (28 min 28 s): 231 s for signoff/core.toml and 1459 s for
 signoff/schald.toml, and both runs ended SIGNOFF OPEN with exit 0. The rows of the current limit ran their 30
-samples at tt only. Every row that is not met stands in signoff/pending with its best figure and reason. An
-earlier clean-clone `.ci/run` on commit 86b4a86, which differs in the loop deck's layout of its two cuts (the
-core's instance listed in both branches) and in documents, took 1633 s and gave the same table but for
-offset_handoff, where 4 of 10 samples read 0 degrees and the greatest 63.3 degrees.
+samples at tt only. Every row that is not met stands in signoff/pending with its best figure and reason. A run
+on commit 581e124, which differs only in how the enoff bench reads its EN edge times and in documents, gave
+the same table in 1726 s. An earlier clean-clone `.ci/run` on commit 86b4a86, which differs in the loop deck's
+layout of its two cuts (the core's instance listed in both branches) and in documents, took 1633 s and gave
+the same table but for offset_handoff, where 4 of 10 samples read 0 degrees and the greatest 63.3 degrees.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -195,7 +196,7 @@ samples at tt and slow_cold.
 EN low turns the regulator off under load. The bias cell then stops and RDY falls, xmrdn holds N1 at VIN, so
 M8 is off, and xmrdy lifts VG, so MP and its sensed current turn off together. The enoff bench runs the
 regulator into 60 Ohm with EN through 10 kOhm, takes EN low after regulation and high again after 480 us. The
-table below gives its figures from the CI run of commit 581e124 (schematic,
+table below gives its figures from the CI run of commit 22a9e5f (schematic,
 build/signoff/schald/spec/enoff/*/run.log).
 
 | Corner | Supply current 300 us after EN falls | VOUT then | Highest VOUT after EN rises again |
