@@ -1011,11 +1011,11 @@ their state are listed in the following table.
      - Fix
      - Covered by
    * - M15
-     - every corner, broken at VG: the loop through Cc, xmc2, N1, M8 and MP crosses above gm(xmc2)/(2 pi Cc),
+     - broken at VG, the loop through Cc, xmc2, N1 and M8 or the low catcher crosses above gm(xmc2)/(2 pi Cc),
        11 to 15 degrees
      - blocks stability
-     - open; no N1 network also holds the 1 uA main loop (entry 63)
-     - gate_margin, pending
+     - RZ-CZ lead on N1 engaged by the sensed current, a tenth of which runs through xmc2
+     - gate_margin
    * - M16
      - 60 Ohm, EN low: M18's sensed-current sink keeps M8 holding VG low, 17.5 mA drawn
      - enable fails

@@ -100,6 +100,28 @@ xmrp   REL  PL   VIN  VIN  sg13_hv_pmos w=16u  l=4u  ; 1 x branch
 xmrn   REL  NF   VSS  VSS  sg13_hv_nmos w=22.4u l=4u ; 0.7 of the tail, FB about 14 mV high, clear of the 0.6 T the branch rests at
 xmrel  VOUT REL  VSS  VSS  sg13_hv_nmos w=4u   l=0.45u  ; sinks from VOUT while REL is high
 
+* ============================================================================
+* Lead on N1, engaged by the load
+* ============================================================================
+
+* While M8 holds the gate, the loop through Cc, xmc2, N1 and M8 crosses above
+* gm(xmc2)/(2 pi Cc), where N1's own capacitance would add a second
+* integration. RZ and CZ make N1 resistive over that crossover. Below a few uA
+* the same CZ would load N1 under the main crossover, so RZ is a PMOS to VIN
+* whose conductance, its matched diode's current over UT, follows the sensed
+* current less a threshold. NZ floats below VIN until RZ turns on.
+xcz    N1   NZ   cap_cmim w=26u l=26u  ; 1 pF, four times N1's own capacitance
+xmz    NZ   PZ   VIN  VIN  sg13_hv_pmos w=1u   l=1u   ; RZ, no DC current once on, 2.3 MOhm at tt with the diode at its 12 nA
+xmzd   PZ   PZ   VIN  VIN  sg13_hv_pmos w=1u   l=1u   ; matched to xmz
+xmzt   PZ   IBN  VIN  VIN  sg13_hv_pmos w=0.4u l=16u  ; 2.5 nA threshold, RZ open below about 2.5 uA of load
+xmzn   PZ   ISNS CZS  VSS  sg13_hv_nmos w=20u  l=2u   ; 2 x sense
+xmzc   CZS  IBP  VSS  VSS  sg13_hv_nmos w=0.7u l=4u   ; 0.35 unit caps the copy at 17.5 nA, from about 17 uA up
+xczp   PZ   VIN  cap_cmim w=26u l=26u  ; 1 pF, so PZ turns slowly as the diode takes its first current; without it the dc bench stopped there
+
+* ============================================================================
+* Pass cell bias
+* ============================================================================
+
 * common-gate bias for the pass cell
 xmibc  IBC  IBP  VSS  VSS  sg13_hv_nmos w=0.8u l=4u  ; 20 nA
 

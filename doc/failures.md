@@ -868,3 +868,70 @@ and the stopped tt sample of entry 64, ran through with ngspice's truncation-err
 of 7, and a tighter abstol of 1e-14 cleared two of the three. Fix: trtol = 1 in the dc bench, which took a
 sample from 14 to 26 s. All 90 runs then gave a figure (accuracy_low 1.1838 V at slow_cold, accuracy_high
 1.2147 V at fast_hot, the same command).
+
+## 66. A lead on N1 that the sensed current engages, and region C
+
+The first part of the mend for the loop of entry 63 gives N1 a series RZ and CZ to VIN only while the load
+needs it. RZ is a PMOS whose gate comes from a matched diode carrying twice the sensed current less a 2.5 nA
+threshold, capped at 15 nA, so RZ is open below about 2.5 uA, falls as the load rises and stays near 2 MOhm
+from about 17 uA up. Each version below was run with `signoff sim` of the loop deck from 10 uA to 20 mA at 10
+mOhm, cut at VG and at FB, and of looplight from 1 to 10 uA, on copies of the project (schematic, tt).
+
+| Version | At VG | At FB | looplight |
+|---|---|---|---|
+| circuit before the mend | 14.8 deg at 31.6 uA | 62.0 deg | 49.4 deg |
+| CZ 1 pF, threshold 5 nA | 23.7 deg at 10 uA, 36.3 deg at 13 mA | 55.1 deg | 49.2 deg |
+| CZ 1 pF, threshold 2.5 nA | 36.5 deg at 13 mA, 57.9 deg or more below 3 mA | 52.9 deg | 49.2 deg |
+| the same, RZ's cap at 50 nA (0.55 MOhm) | 30.6 deg at 13 mA | not run | not run |
+| CZ 2 pF | 38.4 deg at 13 mA | 45.9 deg | 44.8 deg |
+| CZ 3.3 pF | 39.2 deg at 13 mA | not run | not run |
+| CZ 2 pF, RZ's cap at 11 nA | 36.4 deg at 13 mA | not run | not run |
+| CZ 2 pF, xm9c at 24 units | 43.2 deg at 13 mA | 45.9 deg | 44.8 deg |
+| CZ 3.3 pF, xm9c at 24 units | 44.0 deg at 13 mA | not run | not run |
+
+Above 3 mA the lead alone leaves the margin to the follower's gate pole. The version with 2 pF and xm9c at 24
+units (6 uA of follower bias) also needed xmlst at 20 times the catcher's diode, since with the larger bias the
+start-up into 60 Ohm at slow_cold took 308.4 us (295.2 us with xmlst at 20, startload bench). It read 43.0 deg
+at fast_hot but only 18.4 deg at slow_cold and 20 mA, where MG holds the gate in region C. There N1 sits on the
+low clamp 40 mV above N2, and the loop through Cc, xmc2, N1 and the catcher crosses near 190 kHz, well above
+gm(xmc2)/(2 pi Cc) at 34 kHz, with VG on the pass gate and VOUT on 1 uF as two integrations. The lead on N1
+cannot act there, since N1 is held by xmlc's source. Three lead networks on VG (ideal R and C to VIN on the
+core's side of the cut) gave 11.1, 25.2 and 23.0 deg at 20 mA with 10 kOhm and 20 pF, 100 kOhm and 20 pF, and
+300 kOhm and 50 pF (the same bench from 3 to 20 mA, slow_cold). A whole `signoff run signoff/schald.toml` on
+that version kept every row met before, but the dc bench stopped with timestep too small in tt sample 13 on the
+ramp from no load to 10 uA at 1.4 V. Saved nodes showed PZ falling from 1.39 to 1.24 V in 60 us as the diode
+took its first current, a node of a few femtofarads between two saturated sources, and NZ 0.4 V below VIN,
+where it had floated while RZ was open. A 1 pF cap_cmim from PZ to VIN let the same sample run through.
+
+The second part raises gm(xmc2) with the load. xmfa draws a tenth of the sensed current through xmc2, 1 uA at
+20 mA, and a matched copy returns the same current into N1's cascode through a PMOS mirror, so the balance at N1
+does not move. The loop deck at tt, 10 mOhm, on the versions with it:
+
+| Version | At VG | At FB | looplight | At VG, slow_cold, 3 to 20 mA |
+|---|---|---|---|---|
+| CZ 2 pF, xm9c at 24 units, pairs 1/2 um and 10/2 um | 83.0 deg (73.7 at fast_hot) | 46.8 deg | 45.9 deg | 58.9 deg |
+| CZ 2 pF, xm9c at 12 units, pairs 4/8 um and 20/4 um | 82.7 deg | 45.7 deg | 44.8 deg at 1 uA | 63.8 deg |
+| CZ 1 pF, xm9c at 12 units, pairs 4/8 um and 20/4 um | 65.9 deg | 52.2 deg | 44.8 deg at 1 uA | 63.8 deg |
+| CZ 1 pF, xm9c at 12 units, pairs 2/4 um and 10/2 um | 67.4 deg | 52.3 deg | 49.4 deg | not run |
+| CZ 1 pF, xm9c at 12 units, pairs 1/2 um and 10/2 um | 64.4 deg | 53.5 deg | 49.1 deg | not run |
+
+The fourth row, with the cascode below, is the circuit. With the folding current the follower's bias and xmlst keep their values, and
+CZ went back to 1 pF for the margin at FB.
+
+On the drawn core the folding current moved the OTA's offset (core bench, `signoff run signoff/core.toml` and
+`signoff sim` of its core bench on copies, extracted). With xmfb's drain on the PMOS diode, FB read 5.7, 6.5 and
+5.4 mV below VREF at 20 mA at tt, slow_cold and fast_hot, against the row's 3.5 mV. At 20 mA N2 falls to 79 mV,
+so xmfa works in triode and drew 0.67 uA while its copy returned 0.79 uA (operating point at tt, schematic). A
+cascode on NCAS in xmfb's drain, like xmc2, gives the copy a low VDS as well, and its width sets how low. The
+worst offsets from no load to 20 mA, in mV at tt, slow_cold and fast_hot:
+
+| xmfc | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| none | -5.71 | -6.52 | -5.41 |
+| 12 um | 7.07 | 9.67 | 2.06 |
+| 24 um | 3.86 | 5.89 | 1.88 |
+| 40 um | 1.98 | 3.58 | 1.88 |
+| 80 um | -0.62 | -2.16 | -2.25 |
+
+xmfc is 80 um. At fast_hot the worst point of the last two rows is 1.88 mV at no load, where the folding current
+is off, and -2.25 mV at 20 mA with 80 um.
