@@ -43,9 +43,9 @@ xm8    D8   N1   VG   VG   sg13_hv_pmos w=100u l=0.4u ng=10  ; own NWell on VG, 
 xm18   D8   ISNS VSS  VSS  sg13_hv_nmos w=400u l=2u  ; 40 x sense, the follower's drain limit above the floor
 xm18f  D8   IBP  VSS  VSS  sg13_hv_nmos w=20u  l=4u  ; 0.5 uA floor, so M8 can bring VG down after MP was off; draws nothing while M8 is off
 
-* follower bias, 5 x the sensed current up to 3 uA
+* follower bias, 5 x the sensed current up to 6 uA
 xm9n   P9   ISNS C9   VSS  sg13_hv_nmos w=10u  l=2u  ; 1 x sense
-xm9c   C9   IBP  VSS  VSS  sg13_hv_nmos w=24u  l=4u  ; 12 units cap the copy at 0.6 uA, 3 uA of follower bias
+xm9c   C9   IBP  VSS  VSS  sg13_hv_nmos w=48u  l=4u  ; 24 units cap the copy at 1.2 uA, 6 uA of follower bias, for the gate pole above 3 mA
 xm9d   P9   P9   VIN  VIN  sg13_hv_pmos w=10u  l=1u  ; diode
 xm9    VG   P9   VIN  VIN  sg13_hv_pmos w=50u  l=1u  ; 5 x, also brakes MP at the end of start-up
 
@@ -63,7 +63,7 @@ xmlcd  LCD  LCD  VIN  VIN  sg13_hv_pmos w=1u   l=1u  ; catcher diode
 
 * gain of 80 into MG, and the follower bias turned off
 xmlk   MGD  LCD  VIN  VIN  sg13_hv_pmos w=10u  l=1u  ; x 10
-xmlst  P9   LCD  VIN  VIN  sg13_hv_pmos w=12u  l=1u  ; x 12, takes over xm9n's current so the follower bias fades in region C; x 30 oscillates
+xmlst  P9   LCD  VIN  VIN  sg13_hv_pmos w=20u  l=1u  ; x 20, takes over xm9n's current so the follower bias fades in region C; x 30 oscillates
 xmgd   MGD  MGD  VSS  VSS  sg13_hv_nmos w=4u   l=4u  ; diode
 xmg    VG   MGD  MGS  VSS  sg13_hv_nmos w=32u  l=4u  ; x 8; at a gain of 20 region C at slow_cold cycled at 30 us
 xmgsw  MGS  RDY  VSS  VSS  sg13_hv_nmos w=20u  l=0.45u  ; MG off until the bias runs; in MG's source only, so the diode holds MGD low meanwhile
@@ -110,7 +110,7 @@ xmrel  VOUT REL  VSS  VSS  sg13_hv_nmos w=4u   l=0.45u  ; sinks from VOUT while 
 * the same CZ would load N1 under the main crossover, so RZ is a PMOS to VIN
 * whose conductance, its matched diode's current over UT, follows the sensed
 * current less a threshold. NZ floats below VIN until RZ turns on.
-xcz    N1   NZ   cap_cmim w=26u l=26u  ; 1 pF, four times N1's own capacitance
+xcz    N1   NZ   cap_cmim w=36u l=36u  ; 2 pF, about eight times N1's own capacitance
 xmz    NZ   PZ   VIN  VIN  sg13_hv_pmos w=1u   l=1u   ; RZ, no DC current once on, 2.3 MOhm at tt with the diode at its 12 nA
 xmzd   PZ   PZ   VIN  VIN  sg13_hv_pmos w=1u   l=1u   ; matched to xmz
 xmzt   PZ   IBN  VIN  VIN  sg13_hv_pmos w=0.4u l=16u  ; 2.5 nA threshold, RZ open below about 2.5 uA of load

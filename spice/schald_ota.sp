@@ -99,19 +99,4 @@ xmqo   CLD  QD   VSS  VSS  sg13_hv_nmos w=1u   l=2u  ; holds CLD at VSS while N2
 xmdc   N2   CLD  DCS  VSS  sg13_hv_nmos w=1u   l=1u  ; sink, several uA with CLD high
 xmdcs  DCS  CLD  VSS  VSS  sg13_hv_nmos w=1u   l=1u  ; stacked with xmdc; a few uA is all Cc's current needs
 
-* ============================================================================
-* Folding current that follows the load
-* ============================================================================
-
-* Above a few mA the loop through Cc crosses far above gm(xmc2)/(2 pi Cc), and
-* in region C, where N1 sits on the low clamp, no lead on N1 can reach it. A
-* tenth of the sensed current is drawn through xmc2 to raise that corner with
-* the load, and a matched copy returns into N1's cascode from a PMOS mirror,
-* so the balance at N1 does not move.
-xmfa   N2   ISNS VSS  VSS  sg13_hv_nmos w=2u   l=4u  ; 0.1 x sense, 1 uA at 20 mA
-xmfb   FC   ISNS VSS  VSS  sg13_hv_nmos w=2u   l=4u  ; matched to xmfa
-xmfc   FA   NCAS FC   VSS  sg13_hv_nmos w=80u  l=1u  ; puts xmfb near xmfa's low VDS; N2 falls to 80 mV at 20 mA, and without it FB read 5.7 mV low there
-xmfp   FA   FA   VIN  VIN  sg13_hv_pmos w=10u  l=2u  ; diode
-xmfq   P4   FA   VIN  VIN  sg13_hv_pmos w=10u  l=2u  ; returns xmfa's current into N1's cascode; larger pairs cost 4 deg at 1 uA
-
 .ends schald_ota

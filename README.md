@@ -1,19 +1,19 @@
 # Schald
 
 Schald is a 1.2 V, 20 mA low-dropout regulator macro for the always-on domain of IHP SG13G2 chips. It runs
-from a 1.4 to 2.0 V rail, draws about 1.6 uA with no load and drives an off-chip 1 uF capacitor of 10 to
-100 mOhm ESR. A folded-cascode OTA with two outputs drives a PMOS pass array of 8 mm. A PMOS source follower
-M8, biased from a 1/2000 copy of the load current, holds the pass gate from the OTA's main output down to no
-load. The OTA's second output, a push and a sink on the gate with RO2 returned to a replica of the no-load
-gate, rests balanced whatever the pass device's VSG, and its small surplus goes to M8. Where the gate must go
-below the follower's floor (1.4 V supply, 20 mA, slow corner), a low catcher on the main output drives an
-NMOS sink on the gate with a gain of 80, and a high catcher pushes the gate up after a falling load. A soft
-start ramps the OTA's reference side after power-up, so the output follows a ramp instead of slewing. The
-sensed current reaches the OTA's tail mostly through a 5 kHz low-pass, so that the tail adds bandwidth in
-steady state without closing a fast loop through the follower. The loop through Cc and the gate drive is held
-stable by two parts that grow with the load: a 1 pF lead from the main output to VIN through a PMOS whose
-conductance follows the sensed current, and a tenth of the sensed current drawn through the OTA's N2 cascode. Every device is sg13_hv, and the whole
-regulator is simulated on transistors with the kit's models.
+from a 1.4 to 2.0 V rail, draws about 1.6 uA with no load and drives an off-chip 1 uF capacitor of 10 to 100
+mOhm ESR. A folded-cascode OTA with two outputs drives a PMOS pass array of 8 mm. A PMOS source follower M8,
+biased from a 1/2000 copy of the load current, holds the pass gate from the OTA's main output down to no load.
+The OTA's second output, a push and a sink on the gate with RO2 returned to a replica of the no-load gate,
+rests balanced whatever the pass device's VSG, and its small surplus goes to M8. Where the gate must go below
+the follower's floor (1.4 V supply, 20 mA, slow corner), a low catcher on the main output drives an NMOS sink
+on the gate with a gain of 80, and a high catcher pushes the gate up after a falling load. A soft start ramps
+the OTA's reference side after power-up, so the output follows a ramp instead of slewing. The sensed current
+reaches the OTA's tail mostly through a 5 kHz low-pass, so that the tail adds bandwidth in steady state
+without closing a fast loop through the follower. While the follower holds the gate, a 2 pF lead from the main
+output to VIN through a PMOS whose conductance follows the sensed current keeps the loop through Cc and the
+follower stable. Every device is sg13_hv, and the whole regulator is simulated on transistors with the kit's
+models.
 
 ## 1. Block diagram
 
@@ -42,9 +42,9 @@ The cells are listed in the table below.
 |---|---|---|
 | schald_bias | spice/schald_bias.sp | Beta multiplier on rhigh (K = 4, 750 kOhm), start-up, EN, RDY, 50 nA outputs IBP and IBN |
 | schald_core | spice/schald_core.sp | schald_ota, schald_buffer, schald_limit, schald_softstart and Cc |
-| schald_ota | spice/schald_ota.sp | PMOS pair with a third input on SS, folded cascode, tail of 100 nA plus 1.4 times the sensed current up to 1.4 uA (1.2 times through a 5 kHz rhigh and cap_cmim low-pass, 0.2 times direct), N2 diode clamp and an active clamp that compares N2 with a replica, 0.1 times the sensed current through the N2 cascode and returned into N1's cascode |
+| schald_ota | spice/schald_ota.sp | PMOS pair with a third input on SS, folded cascode, tail of 100 nA plus 1.4 times the sensed current up to 1.4 uA (1.2 times through a 5 kHz rhigh and cap_cmim low-pass, 0.2 times direct), N2 diode clamp and an active clamp that compares N2 with a replica |
 | schald_softstart | spice/schald_softstart.sp | SS ramp from RDY (VOUT at 13 V/ms up to 0.9 V, then 5 V/ms), reset while RDY is low, tail boost flag SB below VOUT 0.9 V |
-| schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 4.3 MOhm to VR, a PMOS diode of the pass device's length at its no-load current density; follower M8 with its drain limit of 40 times the sensed current over a 0.5 uA floor; low catcher into the sink MG; high catcher, clamped from VR, with its push capped at 40 times the sensed current; start-up hold on VG and enable hold on N1; release sink; lead on N1, 1 pF to VIN through a PMOS that opens below about 2.5 uA of load and falls to about 2 MOhm from 17 uA up |
+| schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 4.3 MOhm to VR, a PMOS diode of the pass device's length at its no-load current density; follower M8 with its drain limit of 40 times the sensed current over a 0.5 uA floor and its bias of 5 times the sensed current up to 6 uA; low catcher into the sink MG; high catcher, clamped from VR, with its push capped at 40 times the sensed current; start-up hold on VG and enable hold on N1; release sink; lead on N1, 2 pF to VIN through a PMOS that opens below about 2.5 uA of load and falls to about 2.3 MOhm from 17 uA up |
 | schald_limit | spice/schald_limit.sp | Current limit of 2000 VREF / R, one comparator on each sense path, each with its own pull-up on VG |
 | schald_pass | spice/schald_pass.sp | One 8 mm instance, two 1/2000 sense copies and the common-gate stage |
 | schald_divider | spice/schald_divider.sp | 3 MOhm rhigh, 2 um wide, 20 equal units |

@@ -55,10 +55,11 @@ was not rerun on d259383; the CI run holds the quiet bench at the three corners.
 ### 2.2 Loop broken at VG at ff_hot_1v4
 
 The loop deck broken at VG between the core and the pass cell (bench loopgate, row gate_margin) ran once at
-ff_hot_1v4 from 10 uA to 20 mA on commit fcf408e, with the configuration that `make crossings` writes. It
-misses, as at the three corners: the worst load is 56 uA, with 10.9 degrees at 33 kHz at 10 mOhm and 11.2
-degrees at 100 mOhm. At that crossing the candidate of doc/failures.md, entry 63, read 53.0 and 53.1 degrees
-at the two ESR values before it was dropped for light_load_margin.
+ff_hot_1v4 from 10 uA to 20 mA on commit f101893, with the configuration that `make crossings` writes
+(`signoff sim build/crossings/crossings.toml loopgate --corner ff_hot_1v4 --samples 0`, schematic). The worst
+load is 31.6 uA, with 67.4 degrees at 11 kHz at 10 mOhm and 67.5 degrees at 100 mOhm, against the row's 40.
+Before the lead on N1 and the folding current (doc/failures.md, entry 66) the same run read 10.9 and 11.2
+degrees at 56 uA.
 
 ## 3. Review cases
 

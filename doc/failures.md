@@ -871,11 +871,11 @@ sample from 14 to 26 s. All 90 runs then gave a figure (accuracy_low 1.1838 V at
 
 ## 66. A lead on N1 that the sensed current engages, and region C
 
-The first part of the mend for the loop of entry 63 gives N1 a series RZ and CZ to VIN only while the load
-needs it. RZ is a PMOS whose gate comes from a matched diode carrying twice the sensed current less a 2.5 nA
-threshold, capped at 15 nA, so RZ is open below about 2.5 uA, falls as the load rises and stays near 2 MOhm
-from about 17 uA up. Each version below was run with `signoff sim` of the loop deck from 10 uA to 20 mA at 10
-mOhm, cut at VG and at FB, and of looplight from 1 to 10 uA, on copies of the project (schematic, tt).
+The mend for the loop of entry 63 gives N1 a series RZ and CZ to VIN only while the load needs it. RZ is a PMOS
+whose gate comes from a matched diode carrying twice the sensed current less a 2.5 nA threshold, capped at 15
+nA, so RZ is open below about 2.5 uA, falls as the load rises and stays near 2.3 MOhm from about 17 uA up. Each
+version below was run with `signoff sim` of the loop deck from 10 uA to 20 mA at 10 mOhm, cut at VG and at FB,
+and of looplight from 1 to 10 uA, on copies of the project (schematic, tt).
 
 | Version | At VG | At FB | looplight |
 |---|---|---|---|
@@ -889,41 +889,40 @@ mOhm, cut at VG and at FB, and of looplight from 1 to 10 uA, on copies of the pr
 | CZ 2 pF, xm9c at 24 units | 43.2 deg at 13 mA | 45.9 deg | 44.8 deg |
 | CZ 3.3 pF, xm9c at 24 units | 44.0 deg at 13 mA | not run | not run |
 
-Above 3 mA the lead alone leaves the margin to the follower's gate pole. The version with 2 pF and xm9c at 24
-units (6 uA of follower bias) also needed xmlst at 20 times the catcher's diode, since with the larger bias the
-start-up into 60 Ohm at slow_cold took 308.4 us (295.2 us with xmlst at 20, startload bench). It read 43.0 deg
-at fast_hot but only 18.4 deg at slow_cold and 20 mA, where MG holds the gate in region C. There N1 sits on the
-low clamp 40 mV above N2, and the loop through Cc, xmc2, N1 and the catcher crosses near 190 kHz, well above
-gm(xmc2)/(2 pi Cc) at 34 kHz, with VG on the pass gate and VOUT on 1 uF as two integrations. The lead on N1
-cannot act there, since N1 is held by xmlc's source. Three lead networks on VG (ideal R and C to VIN on the
-core's side of the cut) gave 11.1, 25.2 and 23.0 deg at 20 mA with 10 kOhm and 20 pF, 100 kOhm and 20 pF, and
-300 kOhm and 50 pF (the same bench from 3 to 20 mA, slow_cold). A whole `signoff run signoff/schald.toml` on
-that version kept every row met before, but the dc bench stopped with timestep too small in tt sample 13 on the
-ramp from no load to 10 uA at 1.4 V. Saved nodes showed PZ falling from 1.39 to 1.24 V in 60 us as the diode
-took its first current, a node of a few femtofarads between two saturated sources, and NZ 0.4 V below VIN,
-where it had floated while RZ was open. A 1 pF cap_cmim from PZ to VIN let the same sample run through.
+Above 3 mA the margin at VG is set by the follower's gate pole, so xm9c went to 24 units, 6 uA of follower
+bias. With it the start-up into 60 Ohm at slow_cold took 308.4 us, because MG must sink the larger bias in
+region C, and xmlst at 20 instead of 12 times the catcher's diode, which fades that bias there, brought it back
+to 295.2 us (startload bench, slow_cold). That version, CZ 2 pF with both changes, read 43.2 and 49.5 deg at VG
+at tt (10 and 100 mOhm) and 43.0 and 50.9 deg at fast_hot. A whole `signoff run signoff/schald.toml` on it
+kept every row met before, but the dc bench stopped with timestep too small in tt sample 13 on the ramp from no
+load to 10 uA at 1.4 V. Saved nodes showed PZ falling from 1.39 to 1.24 V in 60 us as the diode took its first
+current, a node of a few femtofarads between two saturated sources, and NZ 0.4 V below VIN, where it had
+floated while RZ was open. A 1 pF cap_cmim from PZ to VIN let the same sample run through. This is the circuit.
 
-The second part raises gm(xmc2) with the load. xmfa draws a tenth of the sensed current through xmc2, 1 uA at
-20 mA, and a matched copy returns the same current into N1's cascode through a PMOS mirror, so the balance at N1
-does not move. The loop deck at tt, 10 mOhm, on the versions with it:
+Region C at slow_cold is not mended. There MG holds the gate, N1 sits on the low clamp 40 mV above N2, and the
+loop through Cc, xmc2, N1 and the catcher crosses near 190 kHz, well above gm(xmc2)/(2 pi Cc) at 34 kHz, with
+VG on the pass gate and VOUT on 1 uF as two integrations (probe of the gate cut at 10 mA, slow_cold). The lead on
+N1 cannot act there, since N1 is held by xmlc's source, and the cut at VG read 18.4 deg at 20 mA. Three lead
+networks on VG (ideal R and C to VIN on the core's side of the cut) gave 11.1, 25.2 and 23.0 deg at 20 mA with
+10 kOhm and 20 pF, 100 kOhm and 20 pF, and 300 kOhm and 50 pF (the same bench from 3 to 20 mA, slow_cold).
+
+A folding current that follows the load mended region C on the loop deck but was not kept. xmfa drew a tenth of
+the sensed current from N2 through xmc2, 1 uA at 20 mA, and a matched copy returned the same current into N1's
+cascode through a PMOS diode and mirror (xmfb, xmfp, xmfq). The loop deck read as follows.
 
 | Version | At VG | At FB | looplight | At VG, slow_cold, 3 to 20 mA |
 |---|---|---|---|---|
-| CZ 2 pF, xm9c at 24 units, pairs 1/2 um and 10/2 um | 83.0 deg (73.7 at fast_hot) | 46.8 deg | 45.9 deg | 58.9 deg |
-| CZ 2 pF, xm9c at 12 units, pairs 4/8 um and 20/4 um | 82.7 deg | 45.7 deg | 44.8 deg at 1 uA | 63.8 deg |
-| CZ 1 pF, xm9c at 12 units, pairs 4/8 um and 20/4 um | 65.9 deg | 52.2 deg | 44.8 deg at 1 uA | 63.8 deg |
-| CZ 1 pF, xm9c at 12 units, pairs 2/4 um and 10/2 um | 67.4 deg | 52.3 deg | 49.4 deg | not run |
-| CZ 1 pF, xm9c at 12 units, pairs 1/2 um and 10/2 um | 64.4 deg | 53.5 deg | 49.1 deg | not run |
+| CZ 2 pF, xm9c at 24 units, NMOS 1/2 um, PMOS 10/2 um | 83.0 deg (73.7 at fast_hot) | 46.8 deg | 45.9 deg | 58.9 deg |
+| CZ 2 pF, xm9c at 12 units, NMOS 4/8 um, PMOS 20/4 um | 82.7 deg | 45.7 deg | 44.8 deg at 1 uA | 63.8 deg |
+| CZ 1 pF, xm9c at 12 units, NMOS 4/8 um, PMOS 20/4 um | 65.9 deg | 52.2 deg | 44.8 deg at 1 uA | 63.8 deg |
+| CZ 1 pF, xm9c at 12 units, NMOS 2/4 um, PMOS 10/2 um | 67.4 deg | 52.3 deg | 49.4 deg | not run |
+| CZ 1 pF, xm9c at 12 units, NMOS 1/2 um, PMOS 10/2 um | 64.4 deg | 53.5 deg | 49.1 deg | not run |
 
-The fourth row, with the cascode below, is the circuit. With the folding current the follower's bias and xmlst keep their values, and
-CZ went back to 1 pF for the margin at FB.
-
-On the drawn core the folding current moved the OTA's offset (core bench, `signoff run signoff/core.toml` and
-`signoff sim` of its core bench on copies, extracted). With xmfb's drain on the PMOS diode, FB read 5.7, 6.5 and
-5.4 mV below VREF at 20 mA at tt, slow_cold and fast_hot, against the row's 3.5 mV. At 20 mA N2 falls to 79 mV,
-so xmfa works in triode and drew 0.67 uA while its copy returned 0.79 uA (operating point at tt, schematic). A
-cascode on NCAS in xmfb's drain, like xmc2, gives the copy a low VDS as well, and its width sets how low. The
-worst offsets from no load to 20 mA, in mV at tt, slow_cold and fast_hot:
+On the drawn core the fourth version moved the OTA's offset to 5.7, 6.5 and 5.4 mV below VREF at 20 mA at tt,
+slow_cold and fast_hot, against the core row's 3.5 mV (`signoff run signoff/core.toml`). At 20 mA N2 falls to
+79 mV, so xmfa works in triode and drew 0.67 uA while its copy returned 0.79 uA (operating point at tt,
+schematic). A cascode xmfc on NCAS in xmfb's drain gives the copy a low VDS as well, and its width sets how
+low. The worst offsets from no load to 20 mA, in mV, on the drawn core:
 
 | xmfc | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -933,5 +932,14 @@ worst offsets from no load to 20 mA, in mV at tt, slow_cold and fast_hot:
 | 40 um | 1.98 | 3.58 | 1.88 |
 | 80 um | -0.62 | -2.16 | -2.25 |
 
-xmfc is 80 um. At fast_hot the worst point of the last two rows is 1.88 mV at no load, where the folding current
-is off, and -2.25 mV at 20 mA with 80 um.
+With 80 um the core row passed at every corner, and the extracted core no longer cycled at slow_cold and 20
+mA. A whole `signoff run signoff/schald.toml` on that version lost three rows met before: phase_margin read 0
+deg at tt and 10 mOhm and missed at four of its six points, accuracy_high read 1.2557 V at slow_cold (mean
+plus 3 sigma of 30 samples), and psrr_1k missed at six of twelve points (25.6 dB at slow_cold and 1.6 V).
+offset_handoff read 0 deg in 9 of 10 samples, and gate_margin 33.5 deg at slow_cold and 100 mOhm. A reading
+of 0 deg is the loop's sign turned at low frequency. That fits the loop that the sensed current closes through
+this pair, which was not cut at its own break. A rising load current pulls N2 through xmfa, which lowers N1 and
+VG and raises the current further, while the return through xmfq pushes N1 back up. In triode xmfa's share
+grows more slowly than the copy's, so the sum is negative while the offset is left, and the cascode that nulls
+the offset also levels the two slopes or turns the sum positive. The folding current stays out of the circuit until its
+sink and return both work from a saturated VDS, which needs N2 raised at heavy load.
