@@ -51,93 +51,92 @@ The cells are listed in the table below.
 
 ## 2. Results
 
-The table below is copied from the table of the CI sign-off run (`.ci/run` on a clean clone of commit 22a9e5f
+The table below is copied from the table of the CI sign-off run (`.ci/run` on a clean clone of commit 7274046
 with an empty HOME, `signoff run signoff/schald.toml`, build/signoff/schald/spec/table.md). Every figure comes
 from the schematic: the core is simulated from spice/schald_core.sp with single-finger devices, not from its
 extracted layout (section 3), and the pass array carries its estimated wire loads. Worst is the worst value
 over the corners, ESR values, supplies, loads and samples of the row, and a row that is not measured gives no
-figure. The whole of `.ci/run` took 1708 s (28 min 28 s): 231 s for signoff/core.toml and 1459 s for
-signoff/schald.toml, and both runs ended SIGNOFF OPEN with exit 0. The rows of the current limit ran their 30
-samples at tt only. Every row that is not met stands in signoff/pending with its best figure and reason. A run
-on commit 581e124, which differs only in how the enoff bench reads its EN edge times and in documents, gave
-the same table in 1726 s. An earlier clean-clone `.ci/run` on commit 86b4a86, which differs in the loop deck's
-layout of its two cuts (the core's instance listed in both branches) and in documents, took 1633 s and gave
-the same table but for offset_handoff, where 4 of 10 samples read 0 degrees and the greatest 63.3 degrees.
+figure. The whole of `.ci/run` took 2357 s (39 min 17 s): 291 s for signoff/core.toml and 2050 s for
+signoff/schald.toml, and both runs ended SIGNOFF OPEN with exit 0. That is over the 30 minutes that CI aims
+at (pending row ci_time). The rows of the current limit ran their 30 samples at tt only. Every row that is not
+met stands in signoff/pending with its best figure and reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| No-load ground current, bias and divider included | at most 2.5 | 1.5648 | uA | tt | 1.5648 | 1.5648 | met on the schematic |
-| Phase margin, worst load from 10 uA to 20 mA | at least 40 | 61.809 | deg | fast_hot esr=0.01 | 61.809 | 63.933 | met on the schematic |
-| Undershoot, load 1 mA to 20 mA in 1 us | at most 80 | 25.579 | mV | slow_cold esr=0.01 | 21.783 | 25.579 | met on the schematic |
-| Overshoot, load 20 mA to 1 mA in 1 us | at most 80 | 19.269 | mV | slow_cold esr=0.01 | 9.7142 | 19.269 | met on the schematic |
-| Settling within 1 percent after the rising load step | at most 30 | 10.7 | us | slow_cold esr=0.01 | 5.35 | 10.7 | met on the schematic |
-| Settling within 1 percent after the falling load step | at most 30 | 10.7 | us | slow_cold esr=0.01 | 0 | 10.7 | met on the schematic |
-| PSRR at 1 kHz, 10 mA load, VIN 1.6 V and 2.0 V | at least 50 | 29.852 | dB | slow_cold esr=0.01 vdd=1.6 | 29.852 | 75.362 | missed on the schematic |
-| Lowest output over line and load, mean less 3 sigma of mismatch | at least 1.164 | 1.1838 | V | slow_cold, 3sigma of 30 samples | 1.1838 | 1.2067 | met on the schematic |
-| Highest output over line and load, mean plus 3 sigma of mismatch | at most 1.236 | 1.2147 | V | fast_hot, 3sigma of 30 samples | 1.1859 | 1.2147 | met on the schematic |
-| Time until the output stays within 1 percent | at most 300 | 267 | us | slow_cold vdd=1.8 | 122.2 | 267 | met on the schematic |
-| Highest output during start-up | at most 1.26 | 1.2127 | V | fast_hot vdd=1.8 | 1.208 | 1.2127 | met on the schematic |
+| No-load ground current, bias and divider included | at most 2.5 | 1.5655 | uA | tt | 1.5655 | 1.5655 | met on the schematic |
+| Phase margin, worst load from 10 uA to 20 mA | at least 40 | 45.911 | deg | tt esr=0.01 | 45.911 | 49.712 | met on the schematic |
+| Undershoot, load 1 mA to 20 mA in 1 us | at most 80 | 25.65 | mV | slow_cold esr=0.01 | 23.042 | 25.65 | met on the schematic |
+| Overshoot, load 20 mA to 1 mA in 1 us | at most 80 | 17.622 | mV | tt esr=0.01 | 11.229 | 17.622 | met on the schematic |
+| Settling within 1 percent after the rising load step | at most 30 | 7.6 | us | fast_hot esr=0.1 | 4.9 | 7.6 | met on the schematic |
+| Settling within 1 percent after the falling load step | at most 30 | 9.85 | us | tt esr=0.01 | 0 | 9.85 | met on the schematic |
+| PSRR at 1 kHz, 10 mA load, VIN 1.6 V and 2.0 V | at least 50 | 27.1 | dB | slow_cold esr=0.01 vdd=1.6 | 27.1 | 74.568 | missed on the schematic |
+| Lowest output over line and load, mean less 3 sigma of mismatch | at least 1.164 | 1.1833 | V | tt, 3sigma of 30 samples | 1.1833 | 1.2032 | met on the schematic |
+| Highest output over line and load, mean plus 3 sigma of mismatch | at most 1.236 | 1.2137 | V | fast_hot, 3sigma of 30 samples | 1.1867 | 1.2137 | met on the schematic |
+| Time until the output stays within 1 percent | at most 300 | 258.8 | us | slow_cold vdd=1.8 | 127.6 | 258.8 | met on the schematic |
+| Highest output during start-up | at most 1.26 | 1.2148 | V | fast_hot vdd=1.8 | 1.2022 | 1.2148 | met on the schematic |
 | Bias output current after a 1 ms VIN ramp, the cell starting on its own | at least 10 | 33.894 | nA | slow_cold | 33.894 | 85.448 | met on the schematic |
-| Largest output error at 0, 1 and 20 mA after power-up, typical corner | at most 12 | 8.842 | mV | tt | 8.842 | 8.842 | met on the schematic |
-| Largest output error at 0, 1 and 20 mA after power-up | at most 36 | 10.79 | mV | fast_hot | 7.687 | 10.79 | met on the schematic |
+| Largest output error at 0, 1 and 20 mA after power-up, typical corner | at most 12 | 6.781 | mV | tt | 6.781 | 6.781 | met on the schematic |
+| Largest output error at 0, 1 and 20 mA after power-up | at most 36 | 12.799 | mV | fast_hot | 6.781 | 12.799 | met on the schematic |
 | Model phase margin at 10 mA less the transistors', absolute | at most 6 |  | deg |  |  |  | not measured |
-| Undershoot, load 10 uA to 20 mA in 1 us | at most 150 | 94.195 | mV | slow_cold esr=0.01 iload_low=1e-05 | 75.494 | 94.195 | met on the schematic (stretch) |
-| PSRR at 1 MHz, 10 mA load | at least 35 | 31.828 | dB | tt esr=0.1 | 31.828 | 57.473 | missed on the schematic (stretch) |
-| Lowest limited current, output forced from 0 to 1.16 V | at least 26 | 45.567 | mA | tt sample 3 | 45.567 | 49.674 | met on the schematic |
-| Highest limited current, output forced from 0 to 1.16 V | at most 100 | 52.267 | mA | tt sample 16 | 47.852 | 52.267 | met on the schematic |
-| Settled current into a 10 mOhm short | at least 26 | 38.352 | mA | slow_cold | 38.352 | 74.471 | met on the schematic |
-| Settled current into a 10 mOhm short | at most 100 | 74.471 | mA | fast_hot | 38.352 | 74.471 | met on the schematic |
-| Time from the end of a 100 us short until the output stays within 1 percent | at most 300 | 65.7 | us | slow_cold | 32.2 | 65.7 | met on the schematic |
-| Gate ripple peak to peak at constant load after power-up | at most 5 | 5.6283e-05 | mV | tt iq_load=0 | 1.077e-06 | 5.6283e-05 | met on the schematic |
-| Phase margin at VG, worst load from 10 uA to 20 mA | at least 40 | 11.149 | deg | fast_hot cut_gate=1 esr=0.01 | 11.149 | 18.596 | missed on the schematic |
-| Follower's gm over the second output's conductance on VG, no load | at most 0.2 | 6.8267 | ratio | slow_cold iq_load=0 | 3.8629 | 6.8267 | missed on the schematic |
-| Current of the low catcher's sink MG, no load | at most 2 | 0.096903 | nA | fast_hot iq_load=0 | 0.0021337 | 0.096903 | met on the schematic |
-| Larger of gm8 and MG's gm over the second output's conductance, 1 mA | at least 5 | 73.597 | ratio | slow_cold iq_load=0.001 | 73.597 | 179.77 | met on the schematic |
+| Undershoot, load 10 uA to 20 mA in 1 us | at most 150 | 84.653 | mV | tt esr=0.01 iload_low=1e-05 | 63.755 | 84.653 | met on the schematic (stretch) |
+| PSRR at 1 MHz, 10 mA load | at least 35 | 33.669 | dB | tt esr=0.1 | 33.669 | 47.53 | missed on the schematic (stretch) |
+| Lowest limited current, output forced from 0 to 1.16 V | at least 26 | 46.566 | mA | tt sample 1 | 46.566 | 50.379 | met on the schematic |
+| Highest limited current, output forced from 0 to 1.16 V | at most 100 | 52.71 | mA | tt sample 30 | 48.455 | 52.71 | met on the schematic |
+| Settled current into a 10 mOhm short | at least 26 | 38.352 | mA | slow_cold | 38.352 | 74.475 | met on the schematic |
+| Settled current into a 10 mOhm short | at most 100 | 74.475 | mA | fast_hot | 38.352 | 74.475 | met on the schematic |
+| Time from the end of a 100 us short until the output stays within 1 percent | at most 300 | 97.3 | us | slow_cold | 32.5 | 97.3 | met on the schematic |
+| Gate ripple peak to peak at constant load after power-up | at most 5 | 0.21869 | mV | slow_cold iq_load=3e-06 | 1.8724e-06 | 0.21869 | met on the schematic |
+| Phase margin at VG, worst load from 10 uA to 20 mA | at least 40 | 19.994 | deg | slow_cold cut_gate=1 esr=0.01 | 19.994 | 50.93 | missed on the schematic |
+| Follower's gm over the second output's conductance on VG, no load | at most 0.2 | 6.8264 | ratio | slow_cold iq_load=0 | 3.8613 | 6.8264 | missed on the schematic |
+| Current of the low catcher's sink MG, no load | at most 2 | 0.096903 | nA | fast_hot iq_load=0 | 0.0025126 | 0.096903 | met on the schematic |
+| Larger of gm8 and MG's gm over the second output's conductance, 1 mA | at least 5 | 81.37 | ratio | slow_cold iq_load=0.001 | 81.37 | 224.05 | met on the schematic |
 | Load at which gm8 equals the second output's conductance on VG | at most 30 |  | uA |  |  |  | not measured |
-| Phase margin, worst load from 1 uA to 10 uA | at least 40 | 49.399 | deg | tt esr=0.01 loop_from=1e-06 loop_to=1e-05 tdwell=0.003 tpower=0.03 | 49.399 | 70.925 | met on the schematic |
-| Supply current 300 us after EN falls under a 60 Ohm load | at most 10 | 0.07589 | uA | fast_hot | 0.035329 | 0.07589 | met on the schematic |
-| EN rising at steady VIN into 60 Ohm, time until VOUT stays within 1.188 to 1.212 V | at most 300 | 281.4 | us | slow_cold | 95.6 | 281.4 | met on the schematic |
-| Phase margin from 10 uA to 1 mA in every mismatch sample, offset between the OTA's two outputs | at least 40 | 0 | deg | tt loop_to=0.001 sample 1 | 0 | 65.265 | missed on the schematic |
-| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.6 and 1.8 V, regions B and C | at most 80 | 26.527 | mV | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 5.8564 | 26.527 | met on the schematic |
-| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.4 V, regions B and C | at most 80 | 27.493 | mV | tt esr=0.1 iload_low=0.001 vdd=1.4 | 7.2565 | 27.493 | met on the schematic |
-| Settling within 1 percent after the rising step, VIN 1.6 and 1.8 V | at most 30 | 4.9 | us | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 0 | 4.9 | met on the schematic |
-| Settling within 1 percent after the rising step, VIN 1.4 V | at most 30 | 5.65 | us | tt esr=0.1 iload_low=0.001 vdd=1.4 | 0 | 5.65 | met on the schematic |
+| Phase margin, worst load from 1 uA to 10 uA | at least 40 | 44.807 | deg | tt esr=0.01 loop_from=1e-06 loop_to=1e-05 tdwell=0.003 tpower=0.03 | 44.807 | 47.394 | met on the schematic |
+| Supply current 300 us after EN falls under a 60 Ohm load | at most 10 | 0.07898 | uA | fast_hot | 0.037689 | 0.07898 | met on the schematic |
+| EN rising at steady VIN into 60 Ohm, time until VOUT stays within 1.188 to 1.212 V | at most 300 | 295 | us | slow_cold | 97.4 | 295 | met on the schematic |
+| Phase margin from 10 uA to 1 mA in every mismatch sample, offset between the OTA's two outputs | at least 40 | 0 | deg | tt loop_to=0.001 sample 1 | 0 | 48.307 | missed on the schematic |
+| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.6 and 1.8 V, regions B and C | at most 80 | 28.706 | mV | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 6.2679 | 28.706 | met on the schematic |
+| Undershoot, load 1, 3 or 10 mA to 20 mA in 1 us, VIN 1.4 V, regions B and C | at most 80 | 30.327 | mV | tt esr=0.1 iload_low=0.001 vdd=1.4 | 6.8612 | 30.327 | met on the schematic |
+| Settling within 1 percent after the rising step, VIN 1.6 and 1.8 V | at most 30 | 5.4 | us | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 0 | 5.4 | met on the schematic |
+| Settling within 1 percent after the rising step, VIN 1.4 V | at most 30 | 6.9 | us | tt esr=0.1 iload_low=0.001 vdd=1.4 | 0 | 6.9 | met on the schematic |
 
-The circuit is the one of commit 604d72a with the enable hold on N1 (section 2.3). The regulator's phase
-margin is the lower of the loop bench's two cuts. Broken at FB, which opens the main loop only, the worst load
-from 10 uA to 20 mA gives 61.8 degrees (phase_margin, fast_hot and 75 uA). Broken at VG between the core and
-the pass cell, which also opens the loop through Cc, N2, xmc2, N1, M8 and MP, it gives 11.1 degrees
-(gate_margin, fast_hot and 56 uA), and 14.8 and 12.0 degrees at tt and slow_cold. The phase margin is
-therefore 11.1 degrees, short of the specification's 40. The start-up rows hold the output to 1 percent of its
-settled value, its mean over the last 50 us of the 600 us run, not of 1.2 V. The accuracy rows are measured at
-every corner, each over 30 mismatch samples of the dc bench, and met: the lowest output, mean less 3 sigma, is
-1.1838 V at slow_cold and the highest, mean plus 3 sigma, 1.2147 V at fast_hot. The gate holds still at every
-load and corner of the quiet bench within 5.7e-5 mV, the loop from 1 to 10 uA has at least 49.4 degrees, and
-with EN low under 60 Ohm the supply current falls to 0.076 uA at most.
+The circuit has the lead on N1 and the enable hold on N1 (section 2.3). The regulator's phase margin is the
+lower of the loop bench's two cuts. Broken at FB, which opens the main loop only, the worst load from 10 uA to
+20 mA gives 45.9 degrees (phase_margin, tt and 10 uA). Broken at VG between the core and the pass cell, which
+also opens the loop through Cc, N2, xmc2, N1 and M8 or the low catcher, it gives 43.2 degrees at tt (13 mA),
+43.0 degrees at fast_hot and 20.0 degrees at slow_cold, both at 20 mA (gate_margin, 10 mOhm; 49.5, 50.9 and
+27.4 degrees at 100 mOhm). The phase margin is therefore 43.0 degrees at tt and fast_hot and 20.0 degrees at
+slow_cold, short of the specification's 40 there. The start-up rows hold the output to 1 percent of its settled
+value, its mean over the last 50 us of the 600 us run, not of 1.2 V. The accuracy rows are measured at every
+corner, each over 30 mismatch samples of the dc bench, and met: the lowest output, mean less 3 sigma, is
+1.1833 V at tt and the highest, mean plus 3 sigma, 1.2137 V at fast_hot. The gate holds still at every load
+and corner of the quiet bench within 0.22 mV peak to peak (slow_cold, 3 uA, near the point where the lead on N1
+engages; 5.7e-5 mV before it), the loop from 1 to 10 uA has at least 44.8 degrees, and with EN low under 60
+Ohm the supply current falls to 0.079 uA at most.
 
-Still missed: gate_margin at every corner. Below 1 mA the follower M8 holds the gate on a small current, and
-the current through Cc stops following dVOUT/dt above gm(xmc2)/(2 pi Cc), near 5 kHz, so the loop through M8
-crosses as a double integrator; at slow_cold and 20 mA the loop through the low catcher does the same. A lead
-network on N1 raised the cut at VG to 44 degrees but cost light_load_margin, and no fixed network holds both,
-so the loop stays while M8 holds the gate (doc/failures.md, entry 63). psrr_1k misses at slow_cold and 1.6 V
-(29.9 dB), and with ss transistors at 70 C, where 10 mA lies in region C. There the gate follows VIN only 0.96
-to 0.97 with the loop open, so the rejection rests on about 24 dB of loop gain at 1 kHz, and five recorded
-attempts reached at most 37.4 dB (doc/design_review.rst, section 10; doc/failures.md, entries 40 to 44). The
-specification's hand-off is not built in this circuit: M8 holds the gate from no load, with gm8 at 3.9 to 6.8
-times the second output's conductance there, so handoff_off is missed and handoff_load has no figure (section
-2.1). offset_handoff gives a figure in every sample, but 7 of 10 read 0 degrees from a loop sign that turns at
-low frequency while their crossover matches the good samples. model_pm waits for the loop model. The low
-catcher's own loop at slow_cold and 20 mA crosses with 39.2 degrees, short of the plan's 45 (pending row
-catcher_margin), and the loop through Cc and the low catcher has 12 degrees once the devices carry the drawn
-finger counts (doc/failures.md, entry 56). In this run signoff noted that some operating points of the loop,
-loopgate, enoff and startload benches converged only by ngspice's transient fallback, and that psrrterms and
-loopbc, which no row uses, were not run.
+Still missed: gate_margin at slow_cold. There MG holds the gate in region C, N1 sits on the low clamp, and the
+loop through Cc, xmc2, N1 and the low catcher crosses near 190 kHz, far above gm(xmc2)/(2 pi Cc), where the
+current through Cc no longer follows dVOUT/dt and VG and VOUT integrate in turn. The lead on N1 cannot act
+while N1 is clamped, lead networks on VG reached 25 degrees, and a folding current that follows the load, which
+mended that loop on the loop bench, lost phase_margin, accuracy_high and psrr_1k in a whole run (doc/failures.md,
+entries 63 and 66). psrr_1k misses at slow_cold and 1.6 V (27.1 dB, 29.9 dB before the lead), and with ss
+transistors at 70 C, where 10 mA lies in region C. There the gate follows VIN only 0.96 to 0.97 with the loop
+open, so the rejection rests on about 24 dB of loop gain at 1 kHz, and five recorded attempts reached at most
+37.4 dB (doc/design_review.rst, section 10; doc/failures.md, entries 40 to 44). The specification's hand-off is
+not built in this circuit: M8 holds the gate from no load, with gm8 at 3.9 to 6.8 times the second output's
+conductance there, so handoff_off is missed and handoff_load has no figure (section 2.1). offset_handoff gives
+a figure in every sample, but 7 of 10 read 0 degrees from a loop sign that turns at low frequency while their
+crossover matches the good samples. model_pm waits for the loop model. The low catcher's own loop at slow_cold
+and 20 mA crossed with 39.2 degrees on an earlier circuit, short of the plan's 45 (pending row catcher_margin,
+not rerun). In this run signoff noted that some operating points of the loop, loopgate, enoff and startload
+benches converged only by ngspice's transient fallback, and that psrrterms and loopbc, which no row uses, were
+not run.
 
 The core's own configuration, signoff/core.toml, ran on the drawn core in the same CI run: the kit's DRC found
-no violation, LVS matched 159 devices and 12 ports, pex passed on the merged extraction with 8778 fF of wiring
-(area 2.71e5 um2), and the planted layout fault was caught (build/signoff/core/report.json). Its one row, the
+no violation, LVS matched 166 devices and 12 ports, pex passed on the merged extraction with 9988 fF of wiring
+(area 3.11e5 um2), and the planted layout fault was caught (build/signoff/core/report.json). Its one row, the
 OTA's systematic offset, has no figure because the slow_cold run stopped its 20 mA point as cycling; the tt
-and fast_hot runs gave -0.4318 and 1.8879 mV against a limit of 3.5 mV (build/signoff/core/spec/core/*/run.log
+and fast_hot runs gave -0.4562 and 1.8866 mV against a limit of 3.5 mV (build/signoff/core/spec/core/*/run.log
 of the same CI run).
 
 ### 2.1 Hand-off
@@ -169,8 +168,8 @@ conductance of its cascoded push and sink), and benches/handofflevel.sp steps th
 prints the load at which gm8 equals g2. The specification's technique asks for M8 off at light load, and this
 circuit does not have it: at no load gm8 is 5.70, 6.83 and 3.86 times g2 at tt, slow_cold and fast_hot
 against the row handoff_off's 0.2, and at 1 uA already 7.1, 8.6 and 5.8 times, so the row handoff_load has
-no figure (signoff sim on the circuit of commit 604d72a, schematic, and the same in the CI run of 92c12eb). Both rows stand in signoff/pending. At 1
-mA the device that holds the gate has 180, 74 and 132 times g2 (row handoff_hold, met), and MG carries under
+no figure (signoff sim on the circuit of commit 604d72a, schematic, and the same in the CI run of 7274046). Both rows stand in signoff/pending. At 1
+mA the device that holds the gate has 224, 81 and 156 times g2 at tt, slow_cold and fast_hot in the CI run of 7274046 (row handoff_hold, met), and MG carries under
 0.1 nA at no load (row handoff_mg, met).
 
 Six versions that hand the gate to the second output were simulated (doc/failures.md, entries 57 to 62). A
@@ -189,7 +188,8 @@ Each inner loop of the gate drive, every copy of the sensed current and every ca
 own break by `make innerloops` (Tian's two injections at a cut in series with one device terminal, the
 operating point of the closed regulator from a power-up). The tables at the three corners stand in
 doc/design_review.rst, section 8, from commit 7997893; on this circuit only the slow_cold cuts of the low
-catcher were rerun. The stability proof is the quiet bench (section 4), which must hold the gate within 5 mV
+catcher were rerun. The lead's copy of the sensed current, xmzn, has its own cut (lead_rz), which has not been
+run. The stability proof is the quiet bench (section 4), which must hold the gate within 5 mV
 peak to peak at every listed load, and `make quiet-samples` repeats it at no load and 10 uA on 10 mismatch
 samples at tt and slow_cold.
 
@@ -198,14 +198,14 @@ samples at tt and slow_cold.
 EN low turns the regulator off under load. The bias cell then stops and RDY falls, xmrdn holds N1 at VIN, so
 M8 is off, and xmrdy lifts VG, so MP and its sensed current turn off together. The enoff bench runs the
 regulator into 60 Ohm with EN through 10 kOhm, takes EN low after regulation and high again after 480 us. The
-table below gives its figures from the CI run of commit 22a9e5f (schematic,
+table below gives its figures from the CI run of commit 7274046 (schematic,
 build/signoff/schald/spec/enoff/*/run.log).
 
 | Corner | Supply current 300 us after EN falls | VOUT then | Highest VOUT after EN rises again |
 |---|---|---|---|
-| tt | 0.036 uA | 5.4 mV | 1.1991 V |
-| slow_cold | 0.035 uA | 6.4 mV | 1.1951 V |
-| fast_hot | 0.076 uA | 5.2 mV | 1.1994 V |
+| tt | 0.039 uA | 5.5 mV | 1.1991 V |
+| slow_cold | 0.038 uA | 6.4 mV | 1.1919 V |
+| fast_hot | 0.079 uA | 5.3 mV | 1.1994 V |
 
 After EN rises again the output rises no higher than its regulated level before EN fell.
 
@@ -236,7 +236,7 @@ The input pair's two rows form a common centroid.
 
 `make layout` writes build/gds/schald_core.gds, which is not committed. signoff/core.toml runs the kit's
 KLayout DRC and Magic's LVS and extraction on it, and `make extracted` writes the extracted netlist. Magic
-gives one transistor a finger (721 in all), so layout/merge.py joins the fingers and units of each device into
+gives one transistor a finger (684 in all), so layout/merge.py joins the fingers and units of each device into
 one, with summed widths, junction areas and perimeters and ng set to the finger count, and leaves out the
 shorted dummies. That netlist, with every capacitor of the extraction, is the one that signoff checks and
 simulates for the core. doc/core_layout.png shows the whole core and doc/core_pair.png the pair's two rows
