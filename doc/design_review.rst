@@ -1014,7 +1014,7 @@ their state are listed in the following table.
      - broken at VG, the loop through Cc, xmc2, N1 and M8 or the low catcher crosses above gm(xmc2)/(2 pi Cc),
        11 to 15 degrees
      - blocks stability
-     - RZ-CZ lead on N1 engaged by the sensed current; open in region C at slow_cold, where N1 is clamped
+     - RZ-CZ network on N1 engaged by the sensed current; open in region C at slow_cold, where N1 is clamped
      - gate_margin, pending
    * - M16
      - 60 Ohm, EN low: M18's sensed-current sink keeps M8 holding VG low, 17.5 mA drawn

@@ -46,7 +46,7 @@ LOOPS = [
     ("limit_a",        "schald_limit.sp",  "xmua",  "g"),
     ("limit_b",        "schald_limit.sp",  "xmub",  "g"),
     ("n2_clamp",       "schald_ota.sp",    "xmdc",  "g"),
-    ("lead_rz",        "schald_buffer.sp", "xmzn",  "g"),
+    ("n1_rz",          "schald_buffer.sp", "xmzn",  "g"),
     # main loop through the input pair's FB gate, for reference
     ("main_fb",        "schald_ota.sp",    "xm1",   "g"),
 ]

@@ -101,7 +101,7 @@ xmrn   REL  NF   VSS  VSS  sg13_hv_nmos w=22.4u l=4u ; 0.7 of the tail, FB about
 xmrel  VOUT REL  VSS  VSS  sg13_hv_nmos w=4u   l=0.45u  ; sinks from VOUT while REL is high
 
 * ============================================================================
-* Lead on N1, engaged by the load
+* RZ-CZ network on N1, engaged by the load
 * ============================================================================
 
 * While M8 holds the gate, the loop through Cc, xmc2, N1 and M8 crosses above

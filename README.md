@@ -10,10 +10,10 @@ the follower's floor (1.4 V supply, 20 mA, slow corner), a low catcher on the ma
 on the gate with a gain of 80, and a high catcher pushes the gate up after a falling load. A soft start ramps
 the OTA's reference side after power-up, so the output follows a ramp instead of slewing. The sensed current
 reaches the OTA's tail mostly through a 5 kHz low-pass, so that the tail adds bandwidth in steady state
-without closing a fast loop through the follower. While the follower holds the gate, a 2 pF lead from the main
-output to VIN through a PMOS whose conductance follows the sensed current keeps the loop through Cc and the
-follower stable. Every device is sg13_hv, and the whole regulator is simulated on transistors with the kit's
-models.
+without closing a fast loop through the follower. While the follower holds the gate, a 2 pF RZ-CZ network from
+the main output to VIN through a PMOS whose conductance follows the sensed current keeps the loop through Cc
+and the follower stable. Every device is sg13_hv, and the whole regulator is simulated on transistors with the
+kit's models.
 
 ## 1. Block diagram
 
@@ -44,7 +44,7 @@ The cells are listed in the table below.
 | schald_core | spice/schald_core.sp | schald_ota, schald_buffer, schald_limit, schald_softstart and Cc |
 | schald_ota | spice/schald_ota.sp | PMOS pair with a third input on SS, folded cascode, tail of 100 nA plus 1.4 times the sensed current up to 1.4 uA (1.2 times through a 5 kHz rhigh and cap_cmim low-pass, 0.2 times direct), N2 diode clamp and an active clamp that compares N2 with a replica |
 | schald_softstart | spice/schald_softstart.sp | SS ramp from RDY (VOUT at 13 V/ms up to 0.9 V, then 5 V/ms), reset while RDY is low, tail boost flag SB below VOUT 0.9 V |
-| schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 4.3 MOhm to VR, a PMOS diode of the pass device's length at its no-load current density; follower M8 with its drain limit of 40 times the sensed current over a 0.5 uA floor and its bias of 5 times the sensed current up to 6 uA; low catcher into the sink MG; high catcher, clamped from VR, with its push capped at 40 times the sensed current; start-up hold on VG and enable hold on N1; release sink; lead on N1, 2 pF to VIN through a PMOS that opens below about 2.5 uA of load and falls to about 2.3 MOhm from 17 uA up |
+| schald_buffer | spice/schald_buffer.sp | Second output with RO2 of 4.3 MOhm to VR, a PMOS diode of the pass device's length at its no-load current density; follower M8 with its drain limit of 40 times the sensed current over a 0.5 uA floor and its bias of 5 times the sensed current up to 6 uA; low catcher into the sink MG; high catcher, clamped from VR, with its push capped at 40 times the sensed current; start-up hold on VG and enable hold on N1; release sink; RZ-CZ network on N1, 2 pF to VIN through a PMOS that opens below about 2.5 uA of load and falls to about 2.3 MOhm from 17 uA up |
 | schald_limit | spice/schald_limit.sp | Current limit of 2000 VREF / R, one comparator on each sense path, each with its own pull-up on VG |
 | schald_pass | spice/schald_pass.sp | One 8 mm instance, two 1/2000 sense copies and the common-gate stage |
 | schald_divider | spice/schald_divider.sp | 3 MOhm rhigh, 2 um wide, 20 equal units |
@@ -100,37 +100,37 @@ met stands in signoff/pending with its best figure and reason.
 | Settling within 1 percent after the rising step, VIN 1.6 and 1.8 V | at most 30 | 5.4 | us | slow_cold esr=0.1 iload_low=0.001 vdd=1.6 | 0 | 5.4 | met on the schematic |
 | Settling within 1 percent after the rising step, VIN 1.4 V | at most 30 | 6.9 | us | tt esr=0.1 iload_low=0.001 vdd=1.4 | 0 | 6.9 | met on the schematic |
 
-The circuit has the lead on N1 and the enable hold on N1 (section 2.3). The regulator's phase margin is the
-lower of the loop bench's two cuts. Broken at FB, which opens the main loop only, the worst load from 10 uA to
-20 mA gives 45.9 degrees (phase_margin, tt and 10 uA). Broken at VG between the core and the pass cell, which
-also opens the loop through Cc, N2, xmc2, N1 and M8 or the low catcher, it gives 43.2 degrees at tt (13 mA),
-43.0 degrees at fast_hot and 20.0 degrees at slow_cold, both at 20 mA (gate_margin, 10 mOhm; 49.5, 50.9 and
-27.4 degrees at 100 mOhm). The phase margin is therefore 43.0 degrees at tt and fast_hot and 20.0 degrees at
-slow_cold, short of the specification's 40 there. The start-up rows hold the output to 1 percent of its settled
-value, its mean over the last 50 us of the 600 us run, not of 1.2 V. The accuracy rows are measured at every
-corner, each over 30 mismatch samples of the dc bench, and met: the lowest output, mean less 3 sigma, is
-1.1833 V at tt and the highest, mean plus 3 sigma, 1.2137 V at fast_hot. The gate holds still at every load
-and corner of the quiet bench within 0.22 mV peak to peak (slow_cold, 3 uA, near the point where the lead on N1
-engages; 5.7e-5 mV before it), the loop from 1 to 10 uA has at least 44.8 degrees, and with EN low under 60
-Ohm the supply current falls to 0.079 uA at most.
+The circuit has the RZ-CZ network on N1 and the enable hold on N1 (section 2.3). The regulator's phase margin
+is the lower of the loop bench's two cuts. Broken at FB, which opens the main loop only, the worst load from
+10 uA to 20 mA gives 45.9 degrees (phase_margin, tt and 10 uA). Broken at VG between the core and the pass
+cell, which also opens the loop through Cc, N2, xmc2, N1 and M8 or the low catcher, it gives 43.2 degrees at
+tt (13 mA), 43.0 degrees at fast_hot and 20.0 degrees at slow_cold, both at 20 mA (gate_margin, 10 mOhm; 49.5,
+50.9 and 27.4 degrees at 100 mOhm). The phase margin is therefore 43.0 degrees at tt and fast_hot and 20.0
+degrees at slow_cold, short of the specification's 40 there. The start-up rows hold the output to 1 percent of
+its settled value, its mean over the last 50 us of the 600 us run, not of 1.2 V. The accuracy rows are
+measured at every corner, each over 30 mismatch samples of the dc bench, and met: the lowest output, mean less
+3 sigma, is 1.1833 V at tt and the highest, mean plus 3 sigma, 1.2137 V at fast_hot. The gate holds still at
+every load and corner of the quiet bench within 0.22 mV peak to peak (slow_cold, 3 uA, near the point where
+the network on N1 engages; 5.7e-5 mV before it), the loop from 1 to 10 uA has at least 44.8 degrees, and with
+EN low under 60 Ohm the supply current falls to 0.079 uA at most.
 
 Still missed: gate_margin at slow_cold. There MG holds the gate in region C, N1 sits on the low clamp, and the
 loop through Cc, xmc2, N1 and the low catcher crosses near 190 kHz, far above gm(xmc2)/(2 pi Cc), where the
-current through Cc no longer follows dVOUT/dt and VG and VOUT integrate in turn. The lead on N1 cannot act
-while N1 is clamped, lead networks on VG reached 25 degrees, and a folding current that follows the load, which
-mended that loop on the loop bench, lost phase_margin, accuracy_high and psrr_1k in a whole run (doc/failures.md,
-entries 63 and 66). psrr_1k misses at slow_cold and 1.6 V (27.1 dB, 29.9 dB before the lead), and with ss
-transistors at 70 C, where 10 mA lies in region C. There the gate follows VIN only 0.96 to 0.97 with the loop
-open, so the rejection rests on about 24 dB of loop gain at 1 kHz, and five recorded attempts reached at most
-37.4 dB (doc/design_review.rst, section 10; doc/failures.md, entries 40 to 44). The specification's hand-off is
-not built in this circuit: M8 holds the gate from no load, with gm8 at 3.9 to 6.8 times the second output's
-conductance there, so handoff_off is missed and handoff_load has no figure (section 2.1). offset_handoff gives
-a figure in every sample, but 7 of 10 read 0 degrees from a loop sign that turns at low frequency while their
-crossover matches the good samples. model_pm waits for the loop model. The low catcher's own loop at slow_cold
-and 20 mA crossed with 39.2 degrees on an earlier circuit, short of the plan's 45 (pending row catcher_margin,
-not rerun). In this run signoff noted that some operating points of the loop, loopgate, enoff and startload
-benches converged only by ngspice's transient fallback, and that psrrterms and loopbc, which no row uses, were
-not run.
+current through Cc no longer follows dVOUT/dt and VG and VOUT integrate in turn. The network on N1 cannot act
+while N1 is clamped, RC networks on VG reached 25 degrees, and a folding current that follows the load, which
+mended that loop on the loop bench, lost phase_margin, accuracy_high and psrr_1k in a whole run
+(doc/failures.md, entries 63 and 66). psrr_1k misses at slow_cold and 1.6 V (27.1 dB, 29.9 dB before the
+network), and with ss transistors at 70 C, where 10 mA lies in region C. There the gate follows VIN only 0.96
+to 0.97 with the loop open, so the rejection rests on about 24 dB of loop gain at 1 kHz, and five recorded
+attempts reached at most 37.4 dB (doc/design_review.rst, section 10; doc/failures.md, entries 40 to 44). The
+specification's hand-off is not built in this circuit: M8 holds the gate from no load, with gm8 at 3.9 to 6.8
+times the second output's conductance there, so handoff_off is missed and handoff_load has no figure (section
+2.1). offset_handoff gives a figure in every sample, but 7 of 10 read 0 degrees from a loop sign that turns at
+low frequency while their crossover matches the good samples. model_pm waits for the loop model. The low
+catcher's own loop at slow_cold and 20 mA crossed with 39.2 degrees on an earlier circuit, short of the plan's
+45 (pending row catcher_margin, not rerun). In this run signoff noted that some operating points of the loop,
+loopgate, enoff and startload benches converged only by ngspice's transient fallback, and that psrrterms and
+loopbc, which no row uses, were not run.
 
 The core's own configuration, signoff/core.toml, ran on the drawn core in the same CI run: the kit's DRC found
 no violation, LVS matched 166 devices and 12 ports, pex passed on the merged extraction with 9988 fF of wiring
@@ -166,11 +166,12 @@ region C. MG's current is below 0.2 nA wherever the table gives 0.
 The hand-off bench also gives gm8 over g2, the second output's conductance on VG (RO2 and the output
 conductance of its cascoded push and sink), and benches/handofflevel.sp steps the load from 1 to 100 uA and
 prints the load at which gm8 equals g2. The specification's technique asks for M8 off at light load, and this
-circuit does not have it: at no load gm8 is 5.70, 6.83 and 3.86 times g2 at tt, slow_cold and fast_hot
-against the row handoff_off's 0.2, and at 1 uA already 7.1, 8.6 and 5.8 times, so the row handoff_load has
-no figure (signoff sim on the circuit of commit 604d72a, schematic, and the same in the CI run of 7274046). Both rows stand in signoff/pending. At 1
-mA the device that holds the gate has 224, 81 and 156 times g2 at tt, slow_cold and fast_hot in the CI run of 7274046 (row handoff_hold, met), and MG carries under
-0.1 nA at no load (row handoff_mg, met).
+circuit does not have it: at no load gm8 is 5.70, 6.83 and 3.86 times g2 at tt, slow_cold and fast_hot against
+the row handoff_off's 0.2, and at 1 uA already 7.1, 8.6 and 5.8 times, so the row handoff_load has no figure
+(signoff sim on the circuit of commit 604d72a, schematic, and the same in the CI run of 7274046). Both rows
+stand in signoff/pending. At 1 mA the device that holds the gate has 224, 81 and 156 times g2 at tt, slow_cold
+and fast_hot in the CI run of 7274046 (row handoff_hold, met), and MG carries under 0.1 nA at no load (row
+handoff_mg, met).
 
 Six versions that hand the gate to the second output were simulated (doc/failures.md, entries 57 to 62). A
 follower let in through its drain limit snaps on at any threshold of the sensed current and cycles. The
@@ -184,16 +185,16 @@ tt and slow_cold; doc/handoff_samples.md gives both circuits' results.
 
 ### 2.2 Inner loops
 
-Each inner loop of the gate drive, every copy of the sensed current and every catcher, is measured at its
-own break by `make innerloops` (Tian's two injections at a cut in series with one device terminal, the
-operating point of the closed regulator from a power-up). The tables at the three corners stand in
-doc/design_review.rst, section 8, from commit 7997893; on this circuit only the slow_cold cuts of the low
-catcher were rerun. The lead's copy of the sensed current, xmzn, has its own cut (lead_rz). At tt its loop
+Each inner loop of the gate drive, every copy of the sensed current and every catcher, is measured at its own
+break by `make innerloops` (Tian's two injections at a cut in series with one device terminal, the operating
+point of the closed regulator from a power-up). The tables at the three corners stand in
+doc/design_review.rst, section 8, from commit 7997893, and the slow_cold cuts of the low catcher were rerun
+on commit d259383; none of them has been rerun on this circuit. The network's copy of the sensed current, xmzn, has its own cut (n1_rz). At tt its loop
 gain stays below 0 dB at every frequency from 3 uA to 20 mA, at most -47.6 dB at 3 uA, while at no load the
-regulator did not power up with that cut in place and gave no figure (`make innerloops CORNER=tt
-LOOPS=lead_rz` on the circuit of commit 7274046). The stability proof is the quiet bench (section 4), which must hold the gate within 5 mV
-peak to peak at every listed load, and `make quiet-samples` repeats it at no load and 10 uA on 10 mismatch
-samples at tt and slow_cold.
+regulator did not power up with that cut in place and gave no figure (`make innerloops CORNER=tt LOOPS=n1_rz`
+on the circuit of commit 7274046). The stability proof is the quiet bench (section 4), which must hold the
+gate within 5 mV peak to peak at every listed load, and `make quiet-samples` repeats it at no load and 10 uA
+on 10 mismatch samples at tt and slow_cold.
 
 ### 2.3 Enable
 
@@ -249,7 +250,7 @@ into a 160 kHz relaxation cycle at slow_cold and 20 mA, in which N1 slews betwee
 catchers take VG in turn (doc/failures.md, entry 56). It also cycles at VIN 1.4 V with 10 mA at slow_cold, and
 with 20 mA at typical transistors (27 C) and with ss transistors at 70 C (wcs passives): the quiet bench's
 gate ripple read 852.5, 141.0 and 306.7 mV peak to peak there (`make extracted-quiet` on the circuit of commit
-7274046), against 862, 629 and 646 mV before the lead on N1 (commit e9b5721). The schematic core held the gate
+7274046), against 862, 629 and 646 mV before the network on N1 (commit e9b5721). The schematic core held the gate
 within 1.2e-4 mV at the two 1.4 V points (`signoff sim` of the quiet bench on commit e9b5721, not rerun on this
 circuit) and holds it at slow_cold with 10 mA (row no_cycle). The
 same 20 mA cycle at slow_cold appears on the schematic once its devices carry the drawn finger counts, so the

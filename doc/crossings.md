@@ -58,7 +58,7 @@ The loop deck broken at VG between the core and the pass cell (bench loopgate, r
 ff_hot_1v4 from 10 uA to 20 mA on commit aa93f9d, with the configuration that `make crossings` writes
 (`signoff sim build/crossings/crossings.toml loopgate --corner ff_hot_1v4 --samples 0`, schematic). The worst
 load is 13 mA, with 53.5 degrees at 158 kHz at 10 mOhm and 58.9 degrees at 100 mOhm, against the row's 40.
-Before the lead on N1 (doc/failures.md, entry 66) the same run read 10.9 and 11.2 degrees at 56 uA.
+Before the RZ-CZ network on N1 (doc/failures.md, entry 66) the same run read 10.9 and 11.2 degrees at 56 uA.
 
 ## 3. Review cases
 

@@ -869,7 +869,7 @@ of 7, and a tighter abstol of 1e-14 cleared two of the three. Fix: trtol = 1 in 
 sample from 14 to 26 s. All 90 runs then gave a figure (accuracy_low 1.1838 V at slow_cold, accuracy_high
 1.2147 V at fast_hot, the same command).
 
-## 66. A lead on N1 that the sensed current engages, and region C
+## 66. An RZ-CZ network on N1 that the sensed current engages, and region C
 
 The mend for the loop of entry 63 gives N1 a series RZ and CZ to VIN only while the load needs it. RZ is a PMOS
 whose gate comes from a matched diode carrying twice the sensed current less a 2.5 nA threshold, capped at 15
@@ -901,8 +901,8 @@ floated while RZ was open. A 1 pF cap_cmim from PZ to VIN let the same sample ru
 
 Region C at slow_cold is not mended. There MG holds the gate, N1 sits on the low clamp 40 mV above N2, and the
 loop through Cc, xmc2, N1 and the catcher crosses near 190 kHz, well above gm(xmc2)/(2 pi Cc) at 34 kHz, with
-VG on the pass gate and VOUT on 1 uF as two integrations (probe of the gate cut at 10 mA, slow_cold). The lead on
-N1 cannot act there, since N1 is held by xmlc's source, and the cut at VG read 18.4 deg at 20 mA. Three lead
+VG on the pass gate and VOUT on 1 uF as two integrations (probe of the gate cut at 10 mA, slow_cold). The network on
+N1 cannot act there, since N1 is held by xmlc's source, and the cut at VG read 18.4 deg at 20 mA. Three RC
 networks on VG (ideal R and C to VIN on the core's side of the cut) gave 11.1, 25.2 and 23.0 deg at 20 mA with
 10 kOhm and 20 pF, 100 kOhm and 20 pF, and 300 kOhm and 50 pF (the same bench from 3 to 20 mA, slow_cold).
 
