@@ -1014,7 +1014,8 @@ their state are listed in the following table.
      - broken at VG, the loop through Cc, xmc2, N1 and M8 or the low catcher crosses above gm(xmc2)/(2 pi Cc),
        11 to 15 degrees
      - blocks stability
-     - RZ-CZ network on N1 engaged by the sensed current; open in region C at slow_cold, where N1 is clamped
+     - RZ-CZ network on N1 engaged by the sensed current; open in region C, where N1 is clamped: at slow_cold,
+       and at VIN 1.4 V and 20 mA with typical transistors at 27 C and with ss transistors at 70 C
      - gate_margin, pending
    * - M16
      - 60 Ohm, EN low: M18's sensed-current sink keeps M8 holding VG low, 17.5 mA drawn

@@ -105,32 +105,34 @@ is the lower of the loop bench's two cuts. Broken at FB, which opens the main lo
 10 uA to 20 mA gives 45.9 degrees (phase_margin, tt and 10 uA). Broken at VG between the core and the pass
 cell, which also opens the loop through Cc, N2, xmc2, N1 and M8 or the low catcher, it gives 43.2 degrees at
 tt (13 mA), 43.0 degrees at fast_hot and 20.0 degrees at slow_cold, both at 20 mA (gate_margin, 10 mOhm; 49.5,
-50.9 and 27.4 degrees at 100 mOhm). The phase margin is therefore 43.0 degrees at tt and fast_hot and 20.0
-degrees at slow_cold, short of the specification's 40 there. The start-up rows hold the output to 1 percent of
-its settled value, its mean over the last 50 us of the 600 us run, not of 1.2 V. The accuracy rows are
-measured at every corner, each over 30 mismatch samples of the dc bench, and met: the lowest output, mean less
-3 sigma, is 1.1833 V at tt and the highest, mean plus 3 sigma, 1.2137 V at fast_hot. The gate holds still at
-every load and corner of the quiet bench within 0.22 mV peak to peak (slow_cold, 3 uA, near the point where
-the network on N1 engages; 5.7e-5 mV before it), the loop from 1 to 10 uA has at least 44.8 degrees, and with
-EN low under 60 Ohm the supply current falls to 0.079 uA at most.
+50.9 and 27.4 degrees at 100 mOhm). The phase margin therefore meets the specification's 40 degrees at tt
+(typical transistors, 27 C, VIN 1.8 V) and fast_hot, and misses it in region C: at slow_cold, and at VIN 1.4 V
+and 20 mA with typical transistors at 27 C and with ss transistors at 70 C. Of these three points only
+slow_cold is a corner of the sign-off run, so the table's worst figure is slow_cold's. The start-up rows hold
+the output to 1 percent of its settled value, its mean over the last 50 us of the 600 us run, not of 1.2 V.
+The accuracy rows are measured at every corner, each over 30 mismatch samples of the dc bench, and met: the
+lowest output, mean less 3 sigma, is 1.1833 V at tt and the highest, mean plus 3 sigma, 1.2137 V at fast_hot.
+The gate holds still at every load and corner of the quiet bench within 0.22 mV peak to peak (slow_cold, 3 uA,
+near the point where the network on N1 engages; 5.7e-5 mV before it), the loop from 1 to 10 uA has at least
+44.8 degrees, and with EN low under 60 Ohm the supply current falls to 0.079 uA at most.
 
-Still missed: gate_margin at slow_cold. There MG holds the gate in region C, N1 sits on the low clamp, and the
-loop through Cc, xmc2, N1 and the low catcher crosses near 190 kHz, far above gm(xmc2)/(2 pi Cc), where the
-current through Cc no longer follows dVOUT/dt and VG and VOUT integrate in turn. The network on N1 cannot act
-while N1 is clamped, RC networks on VG reached 25 degrees, and a folding current that follows the load, which
-mended that loop on the loop bench, lost phase_margin, accuracy_high and psrr_1k in a whole run
-(doc/failures.md, entries 63 and 66). psrr_1k misses at slow_cold and 1.6 V (27.1 dB, 29.9 dB before the
-network), and with ss transistors at 70 C, where 10 mA lies in region C. There the gate follows VIN only 0.96
-to 0.97 with the loop open, so the rejection rests on about 24 dB of loop gain at 1 kHz, and five recorded
-attempts reached at most 37.4 dB (doc/design_review.rst, section 10; doc/failures.md, entries 40 to 44). The
-specification's hand-off is not built in this circuit: M8 holds the gate from no load, with gm8 at 3.9 to 6.8
-times the second output's conductance there, so handoff_off is missed and handoff_load has no figure (section
-2.1). offset_handoff gives a figure in every sample, but 7 of 10 read 0 degrees from a loop sign that turns at
-low frequency while their crossover matches the good samples. model_pm waits for the loop model. The low
-catcher's own loop at slow_cold and 20 mA crossed with 39.2 degrees on an earlier circuit, short of the plan's
-45 (pending row catcher_margin, not rerun). In this run signoff noted that some operating points of the loop,
-loopgate, enoff and startload benches converged only by ngspice's transient fallback, and that psrrterms and
-loopbc, which no row uses, were not run.
+Still missed: gate_margin at the three points of region C named above. In region C MG holds the gate, N1 sits
+on the low clamp, and the loop through Cc, xmc2, N1 and the low catcher crosses far above gm(xmc2)/(2 pi Cc),
+near 190 kHz at slow_cold, where the current through Cc no longer follows dVOUT/dt and VG and VOUT integrate
+in turn. The network on N1 cannot act while N1 is clamped, RC networks on VG reached 25 degrees, and a
+folding current that follows the load, which mended that loop on the loop bench, lost phase_margin,
+accuracy_high and psrr_1k in a whole run (doc/failures.md, entries 63 and 66). psrr_1k misses at slow_cold and
+1.6 V (27.1 dB, 29.9 dB before the network), and with ss transistors at 70 C, where 10 mA lies in region C.
+There the gate follows VIN only 0.96 to 0.97 with the loop open, so the rejection rests on about 24 dB of loop
+gain at 1 kHz, and five recorded attempts reached at most 37.4 dB (doc/design_review.rst, section 10;
+doc/failures.md, entries 40 to 44). The specification's hand-off is not built in this circuit: M8 holds the
+gate from no load, with gm8 at 3.9 to 6.8 times the second output's conductance there, so handoff_off is
+missed and handoff_load has no figure (section 2.1). offset_handoff gives a figure in every sample, but 7 of
+10 read 0 degrees from a loop sign that turns at low frequency while their crossover matches the good samples.
+model_pm waits for the loop model. The low catcher's own loop at slow_cold and 20 mA crossed with 39.2 degrees
+on an earlier circuit, short of the plan's 45 (pending row catcher_margin, not rerun). In this run signoff
+noted that some operating points of the loop, loopgate, enoff and startload benches converged only by
+ngspice's transient fallback, and that psrrterms and loopbc, which no row uses, were not run.
 
 The core's own configuration, signoff/core.toml, ran on the drawn core in the same CI run: the kit's DRC found
 no violation, LVS matched 166 devices and 12 ports, pex passed on the merged extraction with 9988 fF of wiring
