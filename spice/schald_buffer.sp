@@ -119,10 +119,9 @@ xmzc   CZS  IBP  VSS  VSS  sg13_hv_nmos w=0.7u l=4u   ; 0.35 unit caps the copy 
 xczp   PZ   VIN  cap_cmim w=26u l=26u  ; 1 pF, so PZ turns slowly as the diode takes its first current; without it the dc bench stopped there
 
 * ============================================================================
-* Pass cell bias
+* Pass cell bias, common-gate
 * ============================================================================
 
-* common-gate bias for the pass cell
 xmibc  IBC  IBP  VSS  VSS  sg13_hv_nmos w=0.8u l=4u  ; 20 nA
 
 .ends schald_buffer

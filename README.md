@@ -190,13 +190,13 @@ tt and slow_cold; doc/handoff_samples.md gives both circuits' results.
 Each inner loop of the gate drive, every copy of the sensed current and every catcher, is measured at its own
 break by `make innerloops` (Tian's two injections at a cut in series with one device terminal, the operating
 point of the closed regulator from a power-up). The tables at the three corners stand in
-doc/design_review.rst, section 8, from commit 7997893, and the slow_cold cuts of the low catcher were rerun
-on commit d259383; none of them has been rerun on this circuit. The network's copy of the sensed current, xmzn, has its own cut (n1_rz). At tt its loop
-gain stays below 0 dB at every frequency from 3 uA to 20 mA, at most -47.6 dB at 3 uA, while at no load the
-regulator did not power up with that cut in place and gave no figure (`make innerloops CORNER=tt LOOPS=n1_rz`
-on the circuit of commit 7274046). The stability proof is the quiet bench (section 4), which must hold the
-gate within 5 mV peak to peak at every listed load, and `make quiet-samples` repeats it at no load and 10 uA
-on 10 mismatch samples at tt and slow_cold.
+doc/design_review.rst, section 8, from commit 7997893, and the slow_cold cuts of the low catcher were rerun on
+commit d259383; none of them has been rerun on this circuit. The network's copy of the sensed current, xmzn,
+has its own cut (n1_rz). At tt its loop gain stays below 0 dB at every frequency from 3 uA to 20 mA, at most
+-47.6 dB at 3 uA, while at no load the regulator did not power up with that cut in place and gave no figure
+(`make innerloops CORNER=tt LOOPS=n1_rz` on the circuit of commit 7274046). The stability proof is the quiet
+bench (section 4), which must hold the gate within 5 mV peak to peak at every listed load, and
+`make quiet-samples` repeats it at no load and 10 uA on 10 mismatch samples at tt and slow_cold.
 
 ### 2.3 Enable
 
@@ -252,13 +252,12 @@ into a 160 kHz relaxation cycle at slow_cold and 20 mA, in which N1 slews betwee
 catchers take VG in turn (doc/failures.md, entry 56). It also cycles at VIN 1.4 V with 10 mA at slow_cold, and
 with 20 mA at typical transistors (27 C) and with ss transistors at 70 C (wcs passives): the quiet bench's
 gate ripple read 852.5, 141.0 and 306.7 mV peak to peak there (`make extracted-quiet` on the circuit of commit
-7274046), against 862, 629 and 646 mV before the network on N1 (commit e9b5721). The schematic core held the gate
-within 1.2e-4 mV at the two 1.4 V points (`signoff sim` of the quiet bench on commit e9b5721, not rerun on this
-circuit) and holds it at slow_cold with 10 mA (row no_cycle). The
-same 20 mA cycle at slow_cold appears on the schematic once its devices carry the drawn finger counts, so the
-schematic keeps single fingers where the layout draws several until the cycle is removed; LVS does not compare
-finger counts. The core's own row, the OTA's offset, runs on the extracted core and misses at slow_cold for
-the same reason (signoff/pending).
+7274046), against 862, 629 and 646 mV before the network on N1 (commit e9b5721). The schematic core held the
+gate within 1.2e-4 mV at the two 1.4 V points (`signoff sim` of the quiet bench on commit e9b5721, not rerun
+on this circuit) and holds it at slow_cold with 10 mA (row no_cycle). The same 20 mA cycle at slow_cold
+appears on the schematic once its devices carry the drawn finger counts, so the schematic keeps single fingers
+where the layout draws several until the cycle is removed; LVS does not compare finger counts. The core's own
+row, the OTA's offset, runs on the extracted core and misses at slow_cold for the same reason (signoff/pending).
 
 ## 4. Use
 
